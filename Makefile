@@ -1,0 +1,35 @@
+# howler-rx: build, main job and tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps rtl run test unit signoff clean
+
+all: rtl
+
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
+# control logic for the co-simulated system bench
+rtl: build/rtl/howler_ctrl.vvp
+
+build/rtl/howler_ctrl.vvp: rtl/howler_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# the whole receiver at typical: conversion gain and power
+run: rtl
+	$(SIGNOFF) sim signoff/howler_rx.toml conversion --corner tt
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(SIGNED); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+test: unit signoff
+
+clean:
+	rm -rf build

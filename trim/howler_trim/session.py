@@ -1,0 +1,49 @@
+"""One ngspice process driven through its pipe, so that every run shares one mismatch draw."""
+
+import subprocess
+from pathlib import Path
+
+from .measure import TrimError, check_log
+
+
+class Session:
+    def __init__(self, deck, folder):
+        self.folder = Path(folder)
+        self.log = open(self.folder / "session.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("echo loaded")
+
+    def command(self, *lines):
+        """Send lines, wait for them to finish and return what ngspice printed."""
+        self.count += 1
+        mark = f"@@done{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {mark}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise TrimError("ngspice has stopped") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(printed))
+                raise TrimError("ngspice stopped before it finished: " + " / ".join(lines))
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        check_log(text)
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
