@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl run test unit signoff clean
+.PHONY: all deps rtl run test unit signoff logic clean
 
 all: rtl
 
@@ -33,3 +33,11 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# self-checking bench and reset test of the control logic
+logic: build/rtl/howler_ctrl_tb.vvp
+	vvp -n $<
+
+build/rtl/howler_ctrl_tb.vvp: tb/howler_ctrl_tb.sv rtl/howler_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^

@@ -9,8 +9,8 @@ from .search import MID_CODE, drift_mv, pick_code, spare_pct
 from .session import Session
 
 LO_HZ = 60.5e9
-STOP = 4e-9
-STEP = 0.5e-12
+STOP = 3e-9
+STEP = 1e-12
 # whole LO periods at the end of each run
 WINDOW_PERIODS = 60
 STEP_CODES = 16
@@ -61,9 +61,11 @@ def write_deck(folder, root):
     deck = Path(folder) / "trim_session.sp"
     text = "\n".join([
         "howler-rx trim session",
+        ".options klu",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {root}/spice/howler_rx.sp",
+        f".include {root}/spice/howler_controls.sp",
         FIXTURE % {"code": code_lines(), "lo": LO_HZ},
         ".end", ""])
     deck.write_text(text)
@@ -76,13 +78,12 @@ class Trim:
         self.vddd = vddd
         self.runs = 0
 
-    def offset_mv(self, code, vdd=None, temp=None):
-        """Differential output offset in mV at a code, with the LO running."""
-        lines = [f"alter vcode{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
-        if vdd is not None:
-            lines.append(f"alter vcc dc={vdd}")
-        if temp is not None:
-            lines.append(f"option temp={temp}")
+    def offset_mv(self, code, vdd, temp):
+        """Differential output offset in mV at a code, supply and temperature, with the LO running."""
+        # A fresh operating point each time, because one started from the end of a transient at
+        # another code fails to converge. The fixed seed draws the same mismatch after the reset.
+        lines = ["reset", f"alter vcc dc={vdd}", f"option temp={temp}"]
+        lines += [f"alter vcode{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
         self.runs += 1
         name = f"run{self.runs}.txt"
         self.session.command(*lines, f"tran {STEP} {STOP}", f"wrdata {name} v(ifp) v(ifn)")
@@ -102,17 +103,17 @@ def main():
         trim = Trim(session, vddd)
 
         # untrimmed offset and DAC step
-        untrimmed = trim.offset_mv(MID_CODE)
+        untrimmed = trim.offset_mv(MID_CODE, vdd, temp)
         other = MID_CODE - STEP_CODES if untrimmed > 0 else MID_CODE + STEP_CODES - 1
-        step = (trim.offset_mv(other) - untrimmed) / (other - MID_CODE)
+        step = (trim.offset_mv(other, vdd, temp) - untrimmed) / (other - MID_CODE)
         code = pick_code(untrimmed, step)
 
         # verify on transistors
-        trimmed = trim.offset_mv(code)
+        trimmed = trim.offset_mv(code, vdd, temp)
 
         # hold the code over supply and temperature
-        held = [trim.offset_mv(code, vdd=hold_vdd, temp=hold_temp) for hold_vdd, hold_temp in HOLD_POINTS]
-        repeat = trim.offset_mv(code, vdd=vdd, temp=temp)
+        held = [trim.offset_mv(code, hold_vdd, hold_temp) for hold_vdd, hold_temp in HOLD_POINTS]
+        repeat = trim.offset_mv(code, vdd, temp)
     finally:
         session.close()
 

@@ -11,7 +11,7 @@ class TrimError(RuntimeError):
 
 
 # lines of an ngspice log that make its results worthless
-_FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+_FATAL = re.compile(r"^[ \t]*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"no such vector|unable to open|interrupted", re.I | re.M)
 
 

@@ -1,0 +1,71 @@
+lna_sp: LNA input match with the mixer as load, and stability of LNA and balun as a two-port
+.include ../spice/howler_controls.sp
+.include pins.sp
+
+* The quad bases are held about 0.5 V apart by DC through the LO buffer's base feed (rholdp,
+* rholdn), so one device of each pair conducts. The two-port copy holds its centre taps at their DC
+* level.
+
+* controls and bias
+Xcontrols vddd vcc 0 bias_en code5 code4 code3 code2 code1 code0 en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_controls
+
+* loaded receiver, port 1
+Xbias vcc 0 iref_pin en enb cta ctb ib1 ib2 icas iblo ibrep iterm ibif ibdac bias
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Xlna vcc 0 rfin out ib1 ib2 icas lna
+Xbalun out vcc s1 s2 cta ctb balun
+Vemp s1 emp 0
+Vemn s2 emn 0
+
+* LO pins terminated, no LO
+Rlop lop 0 50
+Rlon lon 0 50
+Xlo vcc 0 lop lon lobp lobn iblo ibrep iterm lo_buffer
+Rholdp vcc lobp 2k
+Rholdn lobn 0 2.4k
+
+* core at mid-scale code 32, IF load
+Xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+Rlp ifp 0 10k
+Rln ifn 0 10k
+Clp ifp 0 2p
+Cln ifn 0 2p
+
+* two-port copy, ports 2 and 3
+* Its own bias block feeds the LNA, and its tails sink from the held centre taps.
+Ireft vcc ireft 100u
+Creft ireft 0 1p
+Xbiast vcc 0 ireft en enb ctat ctbt ib1t ib2t icast iblot ibrept itermt ibift ibdact bias
+V2 rfint 0 dc 0 ac 1 portnum 2 z0 50
+Xlnat vcc 0 rfint outt ib1t ib2t icast lna
+Xbalunt outt vcc s1t s2t ctat ctbt balun
+V3 s1t s2t dc 0 ac 1 portnum 3 z0 50
+Vcta ctat 0 0.5
+Vctb ctbt 0 0.5
+
+.control
+* quad base split, which must keep one device of each pair on
+op
+let lo_split_v = v(lobp) - v(lobn)
+print lo_split_v
+
+sp lin 150 1g 150g
+
+* S11, 59 to 63 GHz are points 58 to 62
+let s11db = db(s_1_1)
+let s11_band = s11db[58,62]
+let s11_max_db = vecmax(s11_band)
+
+* Edwards-Sinsky mu of the two-port
+let delta = s_2_2*s_3_3 - s_2_3*s_3_2
+let mu = (1 - abs(s_2_2)^2)/(abs(s_3_3 - delta*conj(s_2_2)) + abs(s_2_3*s_3_2))
+let mu_min = vecmin(mu)
+print s11_max_db mu_min
+
+* RF current per emitter lead at 61 GHz for -50 dBm available (2 mV EMF behind 50 ohm)
+ac lin 1 61g 61g
+let iemp_ua = abs(i(vemp))*2e-3*1e6
+let iemn_ua = abs(i(vemn))*2e-3*1e6
+print iemp_ua iemn_ua
+.endc
+.end

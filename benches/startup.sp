@@ -1,0 +1,107 @@
+* howler-rx bias start-up: enable step from the disabled trickle, LO off
+* Every branch between bias and its block runs through a 0 V source so that its current can be read.
+
+.param t_enable=3u
+
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+iref vcc iref 100u
+cref iref 0 1p
+
+* enable, a 1.2 V edge through the kit buffer and a level shifter
+venable enable_src 0 pulse(0 {vddd} {t_enable} 100p 100p 1 2)
+renable enable_src bias_en 100
+xbuf en_low bias_en vddd 0 sg13g2_buf_1
+xshift_en vddd vcc 0 en_low en enb level_shift
+
+* code 32, through the same path
+rcode5 vddd code5 100
+rcode4 code4 0 100
+rcode3 code3 0 100
+rcode2 code2 0 100
+rcode1 code1 0 100
+rcode0 code0 0 100
+xbuf5 code5_low code5 vddd 0 sg13g2_buf_1
+xbuf4 code4_low code4 vddd 0 sg13g2_buf_1
+xbuf3 code3_low code3 vddd 0 sg13g2_buf_1
+xbuf2 code2_low code2 vddd 0 sg13g2_buf_1
+xbuf1 code1_low code1 vddd 0 sg13g2_buf_1
+xbuf0 code0_low code0 vddd 0 sg13g2_buf_1
+xshift5 vddd vcc 0 code5_low d5 db5 level_shift
+xshift4 vddd vcc 0 code4_low d4 db4 level_shift
+xshift3 vddd vcc 0 code3_low d3 db3 level_shift
+xshift2 vddd vcc 0 code2_low d2 db2 level_shift
+xshift1 vddd vcc 0 code1_low d1 db1 level_shift
+xshift0 vddd vcc 0 code0_low d0 db0 level_shift
+
+* bias and its branch ammeters
+xbias vcc 0 iref en enb cta_bias ctb_bias ib1_bias ib2_bias icas_bias iblo_bias ibrep_bias iterm_bias ibif_bias ibdac_bias bias
+vib1 ib1_bias ib1 0
+vib2 ib2_bias ib2 0
+viblo iblo_bias iblo 0
+vibrep ibrep_bias ibrep 0
+vibif ibif_bias ibif 0
+vibdac ibdac_bias ibdac 0
+vicas icas icas_bias 0
+viterm iterm iterm_bias 0
+vcta cta cta_bias 0
+vctb ctb ctb_bias 0
+
+* RF front end, input terminated
+rrf rfin 0 50
+xlna vcc 0 rfin lna_out ib1 ib2 icas lna
+xbalun lna_out vcc emp emn cta ctb balun
+
+* LO buffer, LO off behind its 100 ohm source
+rlop lop 0 50
+rlon lon 0 50
+xlo vcc 0 lop lon lobp lobn iblo ibrep iterm lo_buffer
+
+* core into the IF load
+xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+rlp ifp 0 10k
+rln ifn 0 10k
+clp ifp 0 2p
+cln ifn 0 2p
+
+* The first 3 us run disabled, so the starting point is a settled transient and not the
+* operating point alone. Gear integration, because the trapezoidal rule rings step by step
+* on the trim DAC reference at the slow corner and reads as a 2.5 % error.
+.options method=gear
+.tran 2n 8u 0 5n
+
+.control
+save i(vib1) i(vib2) i(viblo) i(vibrep) i(vibif) i(vibdac) i(vicas) i(viterm) i(vcta) i(vctb) v(cta) v(ctb) v(enable_src) v(en)
+run
+
+* enable instant, from the 1.2 V source
+meas tran t_edge when v(enable_src)=0.6 rise=1
+let t0 = t_edge
+
+* per branch: final current, disabled trickle, last time outside 1 %
+* A branch whose trickle is not below 1 % of its final current never stepped, and it is
+* reported as not settled within the run.
+let settle = 0
+foreach branch ib1 ib2 iblo ibrep ibif ibdac icas iterm cta ctb
+  meas tran {$branch}_on_a avg i(v$branch) from=7u to=8u
+  meas tran {$branch}_off_a avg i(v$branch) from=2.5u to=2.9u
+  let final = {$branch}_on_a
+  let trickle = {$branch}_off_a
+  let outside = (abs(i(v$branch) / final - 1) gt 0.01) * (time gt t0)
+  let last = vecmax(outside * time) - t0
+  if abs(trickle / final) > 0.01
+    let last = 8u - t0
+  end
+  if last > settle
+    let settle = last
+  end
+end
+
+meas tran cta_v avg v(cta) from=7u to=8u
+meas tran ctb_v avg v(ctb) from=7u to=8u
+meas tran cta_off_v avg v(cta) from=2.5u to=2.9u
+meas tran ctb_off_v avg v(ctb) from=2.5u to=2.9u
+let settle_us = settle * 1e6
+echo "settle_us = $&settle_us"
+.endc
+.end

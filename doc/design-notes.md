@@ -1,0 +1,54 @@
+# Design notes
+
+Each entry is a failure met while building howler-rx, with its cause and the fix now in the design.
+
+## Front end
+
+- **LNA unstable between 6 and 13 GHz.** An emitter resistor with a bypass MIM, meant to set the
+  mirror ratio, made the RF emitter capacitive below its resonance, and mu fell to -1.19. The RF
+  emitter now has no resistor, and the ratio is set by device area at equal current density through
+  a 500 uA intermediate mirror.
+- **Stage 1 collapsed to 0.7 mA.** An hv pMOS mirror with W/L of 2 gave only about 9 uA at 1.2 V Vsg.
+  The mirror devices are now 60u/0.5u.
+- **Stage 2 current 15% low.** The coil's series loss is also a DC resistance, and 2.55 ohm in the
+  stage 2 emitter cut it from 4.9 to 4.2 mA. The reference diodes now carry matching 10 and 25 ohm
+  rppd emitter resistors.
+- **Bias devices over 1.6 V Vce.** The beta helper with its collector on vcc reached 1.62 V at the
+  fast corner and 125 C, the reference diode at two Vbe reached 1.68 V at -40 C, and the 500 uA mirror
+  device reached 1.60 V. Each now drops part of the supply in a collector resistor (14 kohm, 3 kohm
+  and 600 ohm).
+- **RF device current off by up to 50%.** Base current across the 1.5 kohm base feed shifted the RF
+  device current. The reference diodes carry 12 and 15 kohm in their bases to cancel that drop.
+- **Input match at -6 dB.** A 40 pH base inductor was far too small. 140 pH in the base and 46 pH in
+  the emitter give -25 dB at tt.
+- **Noise figure of 91 dB.** ngspice's inoise_spectrum is in V/rtHz, and the first bench used it as
+  a power density. It is squared now.
+- **No differential RF at the quad collectors with the LO off.** With both bases of a pair at one
+  level each pair shares its current, and the RF cancels. The small-signal benches hold the quad
+  bases apart by DC through the LO buffer's base feed.
+
+## Core
+
+- **Quad collector pole at 1.25 GHz.** At the slow corner and 125 C the 100 fF LO filter MIM, the
+  loads' body capacitance and the IF pair's Miller capacitance put the pole under the 1.4 GHz
+  budget. The MIM is now 30 fF a side and the load body capacitance does most of the filtering.
+- **IF bandwidth at 1.07 GHz.** Larger IF pair units (Nx=4, for lower noise) added Miller
+  capacitance at the quad collectors. The pair is back to eight Nx=1 units a side.
+- **IF reference and beta helper over 1.6 V.** Two stacked Vbe gave the IF reference 1.69 V Vce at
+  -40 C, and the beta helper reached 1.89 V at 2.625 V and 125 C. They now drop part of the supply in
+  3 kohm and 10 kohm collector resistors.
+- **DAC gate filter that did nothing.** An RC filter on the DAC gates had its pole near 200 kHz,
+  so it did not reach 1 kHz and only added thermal noise. It was removed.
+- **LO peak stand-in reversed.** The series DC sources that hold the quad bases at the LO peak in
+  if_path were written with the wrong sign. A floating source across lobp and lobn now sets the
+  peak, so the base common mode stays the LO buffer's own.
+- **rppd flicker orientation.** The unit deck tests/cases/rppd_flicker.sp shows +4.3 nV/rtHz of
+  1/f noise at 1 kHz with DC in either direction at tt. The r3_cmc build on this machine takes the
+  magnitude of the body current, so the sign trap does not occur here. Every DC-carrying rppd still
+  has its current entering pin 1.
+- **IF noise over the limit (open).** The quad switches' base current 1/f noise reaches the
+  collectors one for one, because each pair's emitter current is fixed: 15.7 nV/rtHz at tt and
+  47.6 at the slow corner and 125 C, against 4 in the budget. At codes 0 and 63 the noise of the
+  DAC reference branch in the bias block adds about 27 nV/rtHz, because it cancels only at code 32.
+  Larger quad devices (Nx=2) cut the first term but load the LO buffer, which then needs about
+  8 mA followers.
