@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl run test unit signoff logic clean
+.PHONY: all deps rtl run test unit signoff logic plots clean
 
 all: rtl
 
@@ -13,11 +13,11 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
 
 # control logic for the co-simulated system bench
-rtl: build/rtl/howler_ctrl.vvp
+rtl: build/rtl/howler_ctrl_cosim.vvp
 
-build/rtl/howler_ctrl.vvp: rtl/howler_ctrl.sv
+build/rtl/howler_ctrl_cosim.vvp: tb/howler_ctrl_cosim.sv rtl/howler_ctrl.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s howler_ctrl_cosim -o $@ $^
 
 # the whole receiver at typical: conversion gain and power
 run: rtl
@@ -41,3 +41,9 @@ logic: build/rtl/howler_ctrl_tb.vvp
 build/rtl/howler_ctrl_tb.vvp: tb/howler_ctrl_tb.sv rtl/howler_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# datasheet plots at tt, from fresh runs of their benches
+plots: rtl
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(SIGNOFF) sim signoff/howler_rx.toml conversion lna_sp p1db --corner tt --at temp=27
+	$(PYTHON) doc/plots.py

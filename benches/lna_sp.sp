@@ -61,6 +61,7 @@ let delta = s_2_2*s_3_3 - s_2_3*s_3_2
 let mu = (1 - abs(s_2_2)^2)/(abs(s_3_3 - delta*conj(s_2_2)) + abs(s_2_3*s_3_2))
 let mu_min = vecmin(mu)
 print s11_max_db mu_min
+wrdata s11.txt s11db
 
 * RF current per emitter lead at 61 GHz for -50 dBm available (2 mV EMF behind 50 ohm)
 ac lin 1 61g 61g

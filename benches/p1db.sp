@@ -39,7 +39,10 @@ rif_sin if_sin 0 1meg
 
 .control
 * open-circuit RF amplitude for each input power, 2 mV at -50 dBm
+* Each point starts from a fresh operating point: one started from the end of the last transient
+* does not converge.
 foreach power -50 -40 -36 -33 -30 -27 -24
+  reset
   let amplitude = 2e-3 * 10^(($power + 50) / 20)
   alter @vrf[sin] = [ 0 $&amplitude 61e9 ]
   run

@@ -41,7 +41,6 @@ bif_sin if_sin 0 v=(v(ifp)-v(ifn))*sin(6.283185307*if_hz*time)
 rif_cos if_cos 0 1meg
 rif_sin if_sin 0 1meg
 
-.save v(if_cos) v(if_sin) v(ifp) v(ifn) v(xcore.quadp) v(xcore.quadn)
 
 .control
 * conversion gain, IF amplitude over the 1 mV matched input
@@ -49,7 +48,8 @@ tran 0.5p 5n 0 0.5p
 meas tran if_cos_int integ v(if_cos) from=3n to=5n
 meas tran if_sin_int integ v(if_sin) from=3n to=5n
 
-* LO held at a peak for .noise
+* LO held at a peak for .noise, from a fresh operating point
+reset
 alter rholdp = 2k
 alter rholdn = 2.4k
 noise v(xcore.quadp,xcore.quadn) vrf lin 1 61g 61g

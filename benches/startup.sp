@@ -1,38 +1,25 @@
 * howler-rx bias start-up: enable step from the disabled trickle, LO off
 * Every branch between bias and its block runs through a 0 V source so that its current can be read.
 
-.param t_enable=3u
+.include ../spice/howler_controls.sp
+
+.param t_enable=3u vddd=1.2
 
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 iref vcc iref 100u
 cref iref 0 1p
 
-* enable, a 1.2 V edge through the kit buffer and a level shifter
+* enable, a 1.2 V edge through the kit buffer and a level shifter, and code 32 on the same path
 venable enable_src 0 pulse(0 {vddd} {t_enable} 100p 100p 1 2)
 renable enable_src bias_en 100
-xbuf en_low bias_en vddd 0 sg13g2_buf_1
-xshift_en vddd vcc 0 en_low en enb level_shift
-
-* code 32, through the same path
 rcode5 vddd code5 100
 rcode4 code4 0 100
 rcode3 code3 0 100
 rcode2 code2 0 100
 rcode1 code1 0 100
 rcode0 code0 0 100
-xbuf5 code5_low code5 vddd 0 sg13g2_buf_1
-xbuf4 code4_low code4 vddd 0 sg13g2_buf_1
-xbuf3 code3_low code3 vddd 0 sg13g2_buf_1
-xbuf2 code2_low code2 vddd 0 sg13g2_buf_1
-xbuf1 code1_low code1 vddd 0 sg13g2_buf_1
-xbuf0 code0_low code0 vddd 0 sg13g2_buf_1
-xshift5 vddd vcc 0 code5_low d5 db5 level_shift
-xshift4 vddd vcc 0 code4_low d4 db4 level_shift
-xshift3 vddd vcc 0 code3_low d3 db3 level_shift
-xshift2 vddd vcc 0 code2_low d2 db2 level_shift
-xshift1 vddd vcc 0 code1_low d1 db1 level_shift
-xshift0 vddd vcc 0 code0_low d0 db0 level_shift
+xcontrols vddd vcc 0 bias_en code5 code4 code3 code2 code1 code0 en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_controls
 
 * bias and its branch ammeters
 xbias vcc 0 iref en enb cta_bias ctb_bias ib1_bias ib2_bias icas_bias iblo_bias ibrep_bias iterm_bias ibif_bias ibdac_bias bias

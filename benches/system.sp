@@ -14,9 +14,9 @@ vddd vddd 0 {vddd}
 iref vcc iref_pin 100u
 cref iref_pin 0 1p
 
-* pins of the control logic: 50 MHz clock, reset, enable and code 32, with 2 ns edges through 100 ohm
-vclk clk_src 0 pulse(0 {vddd} 10n 2n 2n 8n 20n)
-rclk clk_src clk 100
+* pins of the control logic: reset and enable through 100 ohm, code 32 on trim. The 50 MHz clock is made
+* inside the co-simulated Verilog, because d_cosim counts an analog clock edge twice whenever ngspice
+* rejects a time step across it.
 vrst rst_src 0 pwl(0 0 100n 0 102n {vddd})
 rrst rst_src rst_n 100
 ven en_src 0 pwl(0 0 200n 0 202n {vddd})
@@ -29,10 +29,10 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * control logic in co-simulation
-abridge_in [clk rst_n en trim5 trim4 trim3 trim2 trim1 trim0] [dclk drst den dt5 dt4 dt3 dt2 dt1 dt0] to_logic
+abridge_in [rst_n en trim5 trim4 trim3 trim2 trim1 trim0] [drst den dt5 dt4 dt3 dt2 dt1 dt0] to_logic
 .model to_logic adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=50p fall_delay=50p)
-actrl [dclk drst den dt5 dt4 dt3 dt2 dt1 dt0] [dc5 dc4 dc3 dc2 dc1 dc0 dbias dready] howler_ctrl
-.model howler_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/howler_ctrl.vvp"]
+actrl [drst den dt5 dt4 dt3 dt2 dt1 dt0] [dc5 dc4 dc3 dc2 dc1 dc0 dbias dready] howler_ctrl
+.model howler_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/howler_ctrl_cosim.vvp"]
 abridge_out [dc5 dc4 dc3 dc2 dc1 dc0 dbias dready] [lc5 lc4 lc3 lc2 lc1 lc0 lbias ready] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
 
@@ -83,6 +83,9 @@ meas tran if_sin_int integ v(if_sin) from=5.603u to=5.605u
 let if_amplitude = 2 * sqrt(if_cos_int^2 + if_sin_int^2) / 2e-9
 let cg_db = 20 * log10(if_amplitude / 1e-3)
 let ready_us = ready_us * 1e6
+if ready_us > 5.6
+  echo error: ready rose after the RF started
+end
 echo "conversion gain of the whole macro with its logic, from a transient on the schematic"
 print ready_us code5_v code4_v cg_db
 .endc

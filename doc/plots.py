@@ -1,0 +1,76 @@
+"""Datasheet plots from the benches' runs at tt, 27 C.
+
+Run by `make plots`, which runs the benches first. The PNG files in doc/ are made by this script.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build/signoff"
+OUT = ROOT / "doc"
+
+
+def run_folder(bench):
+    folder = RUNS / f"howler_rx.sim.{bench}/spec/{bench}/tt_temp_27"
+    if not folder.is_dir():
+        sys.exit(f"plots: no run of {bench} at tt, 27 C in {folder}; run make plots")
+    return folder
+
+
+def if_output():
+    data = np.loadtxt(run_folder("conversion") / "if_output.txt")
+    time, positive, negative = data[:, 0], data[:, 1], data[:, 3]
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(time * 1e9, (positive - negative) * 1e3, linewidth=0.8)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("v(ifp) - v(ifn) (mV)")
+    axis.set_title("IF output, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm (schematic, tt)", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "if_output.png")
+
+
+def compression():
+    text = (run_folder("p1db") / "run.log").read_text()
+    points = sorted((float(power), float(gain)) for power, gain in re.findall(r"^point\s+(\S+)\s+(\S+)\s*$", text, re.M))
+    if len(points) < 3:
+        sys.exit("plots: the p1db run printed too few points")
+    power, gain = np.array(points).T
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(power, gain, marker="o")
+    axis.axhline(gain[0] - 1, linestyle="--", linewidth=0.8, color="grey")
+    axis.set_xlabel("RF input power (dBm)")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.set_title("Compression at 61 GHz (schematic, tt, 27 C)", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "compression.png")
+
+
+def input_match():
+    data = np.loadtxt(run_folder("lna_sp") / "s11.txt")
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(data[:, 0] / 1e9, data[:, 1])
+    axis.axvspan(59, 63, color="grey", alpha=0.2)
+    axis.axhline(-10, linestyle="--", linewidth=0.8, color="grey")
+    axis.set_xlim(40, 80)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S11 (dB)")
+    axis.set_title("LNA input match with the mixer as load (schematic, tt, 27 C)", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "input_match.png")
+
+
+if __name__ == "__main__":
+    if_output()
+    compression()
+    input_match()

@@ -52,3 +52,42 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   DAC reference branch in the bias block adds about 27 nV/rtHz, because it cancels only at code 32.
   Larger quad devices (Nx=2) cut the first term but load the LO buffer, which then needs about
   8 mA followers.
+
+## Bias, LO buffer and level shifter
+
+- **LO buffer references starved at -40 C.** The iblo and ibrep pins stacked a helper Vbe, a
+  reference Vbe and degeneration to about 2.3 V, so the bias pMOS ran out of room (iblo 90 uA, ibrep
+  82 uA at the slow corner). Both pins now land on hv nMOS diodes with local pMOS mirrors.
+- **LO sink degeneration under 0.25 V at 125 C.** The Vbe gap between a dilute reference and the
+  dense sinks grows with temperature. The reference now runs 300 uA into Nx=6 sinks with 0.35 V
+  across its resistor.
+- **Diode references and helpers over 1.6 V.** Two stacked Vbe (about 1.7 V at -40 C) and helpers
+  with their collectors on vcc exceeded the Vce limit at 2.625 V. They now drop part of the supply in
+  rppd collector resistors.
+- **LO follower at 1.69 V Vce.** At the slow corner, 125 C and 2.625 V the follower base current
+  pulled the termination level down. The centre resistor is now 3.5 kohm, which puts the termination
+  level about 0.26 V below vcc at tt instead of the planned 0.35 V.
+- **LO too large at the quad bases.** A 600 fF coupling MIM gave 0.21 V peak. 216 fF gives 0.17 to
+  0.18 V.
+- **Start-up read as 5 us.** Trapezoidal integration rang step by step on the DAC reference and read
+  as a 2.5% error at the slow corner. The startup bench uses gear integration.
+- **Operating point failed at 125 C.** The cross-coupled level-shifter latches had no defined state,
+  and the whole macro gave NaN or timestep too small at 2.625 V and 125 C. Each latch node now has a
+  1 uA long-channel pMOS keeper, and every bench runs with reltol=1e-4, without which the operating
+  point at 2.625 V and 125 C still failed.
+- **No trickle.** The first trickle chain fed an nMOS diode from an npn sink and carried almost
+  nothing. A pMOS turn now sits between them.
+- **Quad bases at 0.5 V.** The first replica stack left ibrep unconnected. It is wired now.
+
+## Integration
+
+- **Trim transients failed to converge.** An operating point started from the end of a transient at
+  another code failed (timestep too small). Each trim measurement now starts with a reset, and the
+  fixed seed draws the same mismatch again, which the repeated 27 C measurement shows.
+- **Co-simulated logic counted extra clock edges.** With 0.2 ns clock edges, ngspice rejected time
+  steps across an edge, and d_cosim cannot take back an edge it has passed to Icarus, so an 8-bit
+  counter ran about 20% fast. With the 2 ns edges of the system bench the count is right.
+- **Channel disabled at 2.625 V (open).** With every branch at its trickle the resistor drops that
+  share the supply vanish. The quad reaches 2.59 V Vce, the IF tail sinks 2.1 V, the LNA devices
+  2.1 V and the LO sinks 2.2 V. Clamps that hold the middle of each stack while disabled are not
+  built yet.
