@@ -1,4 +1,4 @@
-* howler-rx input 1 dB compression, 61 GHz RF swept from -50 to -24 dBm, 60.5 GHz LO at 0 dBm
+* howler-rx input 1 dB compression, 61 GHz RF swept from -50 to -18 dBm, 60.5 GHz LO at 0 dBm
 .include ../spice/howler_rx.sp
 .include ../spice/howler_controls.sp
 .include pins.sp
@@ -41,7 +41,7 @@ rif_sin if_sin 0 1meg
 * open-circuit RF amplitude for each input power, 2 mV at -50 dBm
 * Each point starts from a fresh operating point: one started from the end of the last transient
 * does not converge.
-foreach power -50 -40 -36 -33 -30 -27 -24
+foreach power -50 -40 -34 -30 -27 -24 -21 -18
   reset
   let amplitude = 2e-3 * 10^(($power + 50) / 20)
   alter @vrf[sin] = [ 0 $&amplitude 61e9 ]

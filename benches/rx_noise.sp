@@ -47,21 +47,23 @@ rif_sin if_sin 0 1meg
 tran 0.5p 5n 0 0.5p
 meas tran if_cos_int integ v(if_cos) from=3n to=5n
 meas tran if_sin_int integ v(if_sin) from=3n to=5n
+let value = 2 * sqrt(if_cos_int^2 + if_sin_int^2) / 2e-9 / 1e-3
+set gain = $&value
 
 * LO held at a peak for .noise, from a fresh operating point
 reset
 alter rholdp = 2k
 alter rholdn = 2.4k
 noise v(xcore.quadp,xcore.quadn) vrf lin 1 61g 61g
+let value = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
+set f_lna = $&value
 noise v(ifp,ifn) vrf lin 1 500meg 500meg
+let value = onoise_spectrum^2
+set s_if = $&value
 
-setplot const
-let gain = 2 * sqrt(tran1.if_cos_int^2 + tran1.if_sin_int^2) / 2e-9 / 1e-3
-let f_lna = 1 + noise1.inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
-let s_if = noise3.onoise_spectrum^2
-let f_dsb = f_lna + s_if / (2 * 1.380649e-23 * 290 * 50 * gain^2)
-let cg_db = 20 * log10(gain)
-let lna_nf_db = 10 * log10(f_lna)
+let f_dsb = $f_lna + $s_if / (2 * 1.380649e-23 * 290 * 50 * $gain^2)
+let cg_db = 20 * log10($gain)
+let lna_nf_db = 10 * log10($f_lna)
 let dsb_nf_db = 10 * log10(f_dsb)
 echo "DSB noise figure, a cascade estimate from .noise on the schematic"
 print cg_db lna_nf_db dsb_nf_db
