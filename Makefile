@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl run test unit signoff logic plots clean
+.PHONY: all deps rtl run test unit signoff logic flow plots clean
 
 all: rtl
 
@@ -41,6 +41,10 @@ logic: build/rtl/howler_ctrl_tb.vvp
 build/rtl/howler_ctrl_tb.vvp: tb/howler_ctrl_tb.sv rtl/howler_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# control logic through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # datasheet plots at tt, from fresh runs of their benches
 plots: rtl

@@ -91,3 +91,12 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   share the supply vanish. The quad reaches 2.59 V Vce, the IF tail sinks 2.1 V, the LNA devices
   2.1 V and the LO sinks 2.2 V. Clamps that hold the middle of each stack while disabled are not
   built yet.
+
+## Control logic flow
+
+- **First flow run stopped at its last step.** The report reader did not exist yet. flow/run.sh now
+  runs the flow, then OpenSTA at each corner on the routed design, then flow/flow_reports.py, and it
+  exits non-zero with no figures when any report is missing, cut short or unconstrained.
+- **Hold margin at the outputs is thin.** The worst hold slack at the fast corner, 0.116 ns, is at
+  the code outputs, whose minimum output delay is zero. The flow's one extraction serves both
+  corners, so the margin could shrink with minimum RC.
