@@ -32,18 +32,35 @@ xmt nt nt vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 
 xmtrk p nt vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
 
 * pMOS diode and sourced branches, 100 uA units
-* W/L of 20 leaves Vsd(sat) near 0.4 V, so the pins may rise to vcc - 0.6 V. ibdac is a
-* fifth of a unit and the sink reference half of one.
+* W/L of 20 leaves Vsd(sat) near 0.4 V, so the pins may rise to vcc - 0.6 V. The sink
+* reference is half a unit.
 xmp0 p p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmb1 ib1 p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmb2 ib2 p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmblo iblo p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmbrep ibrep p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmbif ibif p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
-xmbdac ibdac p vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=16.7e-6 pd=16.7e-6
 xmbsink ns p vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6
 * 5 % wider, for the tails' lower Vce against their reference
 xmbtail ctr p vcc vcc sg13_hv_pmos w=42u l=2u ng=1 as=14.28e-12 ad=14.28e-12 ps=84.7e-6 pd=84.7e-6
+
+* trim DAC reference, a branch of its own
+* At the ends of the code the DAC puts 64 copies of this current on one side, so its 1/f
+* noise reaches the IF input in full there. The shared pMOS diode and a small mirror gave
+* about 27 nV/rtHz. This branch has its own mirror with 0.35 V of rppd source degeneration
+* instead, which settles in tens of ns. The wells are tied to the sources to save the
+* headroom that the degeneration takes. Devices twice as wide were 0.3 nV/rtHz quieter, but
+* the operating point then failed more often with mismatch at 125 C.
+xq3 c3 vbn e3 vss npn13G2 Nx=1
+xr3 e3 vss vss rppd w=2u l=7.2u
+xmen3 pdac en c3 vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
+xmdis3 vcc enb c3 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmtrk3 pdac nt vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xrsd vcc sdac vss rppd w=4u l=53.8u
+xmpd pdac pdac sdac sdac sg13_hv_pmos w=100u l=4u ng=2 as=34e-12 ad=34e-12 ps=200.7e-6 pd=200.7e-6
+* a fifth of the diode by width and by conductance, 20 uA
+xrsb vcc sbdac vss rppd w=2u l=134.6u
+xmbdac ibdac pdac sbdac sbdac sg13_hv_pmos w=20u l=4u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6
 
 * sunk branches for the vcc-referred levels, 50 uA
 * hv nMOS here, because an HBT would see about 2.2 V.

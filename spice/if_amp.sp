@@ -2,8 +2,8 @@
 .subckt if_amp vcc vss inp inn ifp ifn tapp tapn ibif
 
 * input pair
-* Eight Nx=1 units a side. Larger units cut base-current 1/f noise but their Miller
-* capacitance pulls the quad collector pole under 1.4 GHz at the slow corner.
+* Eight Nx=1 units a side. Their base-current 1/f noise sees only the 40 ohm mixer side
+* loads, so Nx=2 units would gain under 1 nV/rtHz and cost 10 % of the IF bandwidth.
 XPa colp inp tapp vss npn13G2 Nx=1
 XPb colp inp tapp vss npn13G2 Nx=1
 XPc colp inp tapp vss npn13G2 Nx=1
@@ -21,11 +21,13 @@ XNf coln inn tapn vss npn13G2 Nx=1
 XNg coln inn tapn vss npn13G2 Nx=1
 XNh coln inn tapn vss npn13G2 Nx=1
 
-* degeneration, 100 ohm on 1200 um2 for 1/f noise
-XRDp tapp tail vss rppd w=55.8u l=21.5u
-XRDn tapn tail vss rppd w=55.8u l=21.5u
+* degeneration, 50 ohm on 1200 um2 for 1/f noise
+* The follower base-current noise and the DAC unit noise reach the input through the
+* degeneration, so it is kept low. The IF gain is then near 13 dB.
+XRDp tapp tail vss rppd w=79u l=15.2u
+XRDn tapn tail vss rppd w=79u l=15.2u
 
-* loads, 355 ohm on 1200 um2 dropping 0.5 V at 1.41 mA
+* loads, 355 ohm on 1200 um2 dropping 0.51 V at 1.45 mA
 XRLp vcc colp vss rppd w=29.7u l=40.4u
 XRLn vcc coln vss rppd w=29.7u l=40.4u
 

@@ -24,16 +24,19 @@ XB2c outn lobp emn vss npn13G2 Nx=1
 XB2d outn lobp emn vss npn13G2 Nx=1
 
 * loads
-* 180 ohm on 4000 um2 keeps the body 1/f noise near 4.3 nV/rtHz a side at 1 kHz.
-* DC enters pin 1 of every DC-carrying rppd in the core.
-XRLp vcc outp vss rppd w=76.2u l=52.6u
-XRLn vcc outn vss rppd w=76.2u l=52.6u
+* The common resistor carries the DC of both sides, so each side's own resistor can stay
+* small while the collectors still sit 0.7 V below vcc. Noise currents at the collectors
+* see only the 40 ohm side resistors differentially, and the IF pair rejects the common
+* resistor's own noise as common mode. Sized by area for body 1/f noise.
+XRC vcc mid vss rppd w=80u l=21.3u
+XRLp mid outp vss rppd w=107u l=16.2u
+XRLn mid outn vss rppd w=107u l=16.2u
 
 * LO filter
-* The load bodies add about 190 fF, so 30 fF of MIM is enough and the collector pole stays
-* above 1.4 GHz at the slow corner and 125 C.
-XCFp outp vcc cap_cmim w=4.5u l=4.5u
-XCFn outn vcc cap_cmim w=4.5u l=4.5u
+* The side resistors add less body capacitance than large single loads would, so the MIM
+* is 150 fF a side. The low load resistance keeps the collector pole at 2 GHz or above.
+XCFp outp vcc cap_cmim w=10u l=10u
+XCFn outn vcc cap_cmim w=10u l=10u
 
 * wire estimates
 CWep emp vss 4f

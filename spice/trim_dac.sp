@@ -2,16 +2,17 @@
 .subckt trim_dac vcc vss tapp tapn ibdac d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
 
 * reference diode
-* Eight devices of four times the unit length give the W/L of four units with four times
-* their gate area, which halves the reference 1/f noise seen at the ends of the code.
-XMR0 ibdac ibdac vss vss sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XMR1 ibdac ibdac vss vss sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XMR2 ibdac ibdac vss vss sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XMR3 ibdac ibdac vss vss sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XMR4 ibdac ibdac vss vss sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XMR5 ibdac ibdac vss vss sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XMR6 ibdac ibdac vss vss sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XMR7 ibdac ibdac vss vss sg13_hv_nmos w=5u l=20u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+* Eight devices of 2.4 times the unit length give the W/L of 3.33 units, so the 20 uA
+* reference makes 6 uA units. The long devices keep the reference 1/f noise, which every
+* unit shares, small at the ends of the code.
+XMR0 ibdac ibdac vss vss sg13_hv_nmos w=5u l=24u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMR1 ibdac ibdac vss vss sg13_hv_nmos w=5u l=24u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMR2 ibdac ibdac vss vss sg13_hv_nmos w=5u l=24u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMR3 ibdac ibdac vss vss sg13_hv_nmos w=5u l=24u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMR4 ibdac ibdac vss vss sg13_hv_nmos w=5u l=24u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMR5 ibdac ibdac vss vss sg13_hv_nmos w=5u l=24u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMR6 ibdac ibdac vss vss sg13_hv_nmos w=5u l=24u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMR7 ibdac ibdac vss vss sg13_hv_nmos w=5u l=24u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 
 * fixed unit on tapp, so code 32 is balanced
 * Its switch is held on to give it the same drain voltage as the steered units.
@@ -19,9 +20,10 @@ XM0 fixed ibdac vss vss sg13_hv_nmos w=5u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u p
 XSF tapp vcc fixed vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * units and steering pairs
-* 5 uA units of 50 um2 have a Vdsat near 0.37 V, so they stay saturated with the 0.6 V
-* left at the IF pair emitters. A high d_k takes the bit's current from tapn and raises ifp.
-* Switch widths scale with the bit current to keep their drop under 30 mV.
+* 6 uA units of 50 um2 have a Vdsat of 0.37 to 0.45 V, so they stay saturated with the
+* 0.67 V left below the switches at 2.375 V and -40 C. A high d_k takes the bit's current
+* from tapn and raises ifp. Switch widths scale with the bit current, which gives each switch
+* about the same drop (30 mV at the slow corner).
 
 * bit 5
 XM5_0 s5 ibdac vss vss sg13_hv_nmos w=5u l=10u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u

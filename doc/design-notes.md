@@ -46,12 +46,27 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   1/f noise at 1 kHz with DC in either direction at tt. The r3_cmc build on this machine takes the
   magnitude of the body current, so the sign trap does not occur here. Every DC-carrying rppd still
   has its current entering pin 1.
-- **IF noise over the limit (open).** The quad switches' base current 1/f noise reaches the
-  collectors one for one, because each pair's emitter current is fixed: 15.7 nV/rtHz at tt and
-  47.6 at the slow corner and 125 C, against 4 in the budget. At codes 0 and 63 the noise of the
-  DAC reference branch in the bias block adds about 27 nV/rtHz, because it cancels only at code 32.
-  Larger quad devices (Nx=2) cut the first term but load the LO buffer, which then needs about
-  8 mA followers.
+- **IF noise over the limit.** The quad switches' base current 1/f noise reaches the collectors
+  one for one, because each pair's emitter current is fixed by its tail. Through 180 ohm loads it
+  gave 15.7 nV/rtHz at tt and 47.6 at the slow corner and 125 C, against 4 in the budget. The load
+  is now split: one 70 ohm rppd from vcc carries both sides' DC and each side has its own 40 ohm to
+  its collector, so the collectors still sit 0.72 V below vcc while noise currents see only 40 ohm
+  differentially. The shared resistor's own noise is common mode. The front end had gain to spare
+  (31 dB conversion gain at slow and 125 C before, 22.5 dB after).
+- **Single 60 ohm loads.** Lowering the loads without the shared resistor raised the collectors by
+  about 0.5 V, which put the IF pair's base-collector junction into forward bias, would have taken
+  the quad over 1.6 V Vce, and stopped the operating point at the slow corner and 125 C converging.
+- **DAC reference noise at codes 0 and 63.** At the ends of the code the DAC puts 64 copies of its
+  reference current on one side, and the small shared pMOS mirror in the bias block added about
+  27 nV/rtHz there. The DAC now has a reference branch of its own with 0.35 V of rppd source
+  degeneration in its pMOS mirror, about 4 nV/rtHz.
+- **Follower noise through the degeneration.** The followers' base current noise reached the input
+  through the 100 ohm degeneration, 9 nV/rtHz at slow and 125 C. 50 ohm halves it and raises the IF
+  gain to about 13 dB. The DAC units went from 5 to 6 uA to keep about 3 mV a code at the output.
+- **Wider DAC mirror broke convergence.** A DAC reference mirror twice as wide was 0.3 nV/rtHz
+  quieter, but the trim session's operating point then failed for some mismatch draws at 125 C.
+  The narrower mirror is kept. The whole receiver's operating point still converges only through
+  dynamic gmin stepping, so convergence margin remains thin.
 
 ## Bias, LO buffer and level shifter
 
