@@ -1,6 +1,7 @@
 """Datasheet plots from the benches' runs at tt, 27 C.
 
-Run by `make plots`, which runs the benches first. The PNG files in doc/ are made by this script.
+`make plots` runs the benches and then this script; given a folder (python3 doc/plots.py
+build/signoff/howler_rx), it plots a whole signoff run instead. The PNG files in doc/ are made here.
 """
 
 import re
@@ -14,15 +15,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build/signoff"
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff"
 OUT = ROOT / "doc"
 
 
 def run_folder(bench):
-    folder = RUNS / f"howler_rx.sim.{bench}/spec/{bench}/tt_temp_27"
-    if not folder.is_dir():
-        sys.exit(f"plots: no run of {bench} at tt, 27 C in {folder}; run make plots")
-    return folder
+    found = sorted(RUNS.glob(f"**/{bench}/tt_temp_27"))
+    if not found:
+        sys.exit(f"plots: no run of {bench} at tt, 27 C under {RUNS}; run make plots")
+    return found[-1]
 
 
 def if_output():

@@ -11,9 +11,11 @@ class Session:
         self.folder = Path(folder)
         self.log = open(self.folder / "session.log", "w")
         self.count = 0
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.command("echo loaded")
+        self.process = subprocess.Popen(["ngspice", "-p", str(Path(deck).resolve())], cwd=self.folder, text=True,
+                                        bufsize=1, stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        if "Circuit:" not in self.command("echo loaded"):
+            self.close()
+            raise TrimError(f"ngspice loaded no circuit from {deck}")
 
     def command(self, *lines):
         """Send lines, wait for them to finish and return what ngspice printed."""

@@ -67,6 +67,11 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   quieter, but the trim session's operating point then failed for some mismatch draws at 125 C.
   The narrower mirror is kept. The whole receiver's operating point still converges only through
   dynamic gmin stepping, so convergence margin remains thin.
+- **Operating point lost for some mismatch draws.** With the new DAC branch the trim session's
+  operating point failed for 2 of 8 samples at the slow corner and 1 of 8 at the fast corner, at
+  code 16 and at code 32. 1e12 ohm from every node to ground (ngspice rshunt) lets both converge.
+  It draws 1 pA a volt, against the 0.13 uA trickle of a disabled branch, and is set for every
+  bench.
 
 ## Bias, LO buffer and level shifter
 
