@@ -69,9 +69,11 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   dynamic gmin stepping, so convergence margin remains thin.
 - **Operating point lost for some mismatch draws.** With the new DAC branch the trim session's
   operating point failed for 2 of 8 samples at the slow corner and 1 of 8 at the fast corner, at
-  code 16 and at code 32. 1e12 ohm from every node to ground (ngspice rshunt) lets both converge.
-  It draws 1 pA a volt, against the 0.13 uA trickle of a disabled branch, and is set for every
-  bench.
+  code 16 and at code 32. 1e12 ohm from every node to ground (ngspice rshunt) let those converge,
+  but two typical samples then failed (code 47 at 27 C, code 31 at 2.375 V and 125 C). 1e-10 S of
+  gmin across every junction lets all of them converge. Together they draw 0.1 nA a volt at most,
+  against the 0.13 uA trickle of a disabled branch, and they are set for every bench. The circuit
+  itself still needs a look for the cause.
 
 ## Bias, LO buffer and level shifter
 
