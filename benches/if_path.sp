@@ -2,7 +2,9 @@ if_path: IF noise at 1 kHz and IF bandwidth of the core, LO held at its positive
 .include ../spice/howler_controls.sp
 .param lo_peak=0.2 code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
 vsupply vcc 0 dc {vdd}
+* reference source with 1 Mohm output resistance
 iref vcc iref 100u
+riref vcc iref 1meg
 
 * enable and trim code on the 1.2 V pins, through the kit buffers and level shifters
 .param vddd=1.2

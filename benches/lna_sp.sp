@@ -34,6 +34,7 @@ Cln ifn 0 2p
 * two-port copy, ports 2 and 3
 * Its own bias block feeds the LNA, and its tails sink from the held centre taps.
 Ireft vcc ireft 100u
+Rireft vcc ireft 1meg
 Creft ireft 0 1p
 Xbiast vcc 0 ireft en enb ctat ctbt ib1t ib2t icast iblot ibrept itermt ibift ibdact bias
 V2 rfint 0 dc 0 ac 1 portnum 2 z0 50

@@ -1,9 +1,10 @@
-* supplies, 100 uA reference, enable and mid-scale code 32 on the 1.2 V pins through 100 ohm
+* supplies, 100 uA reference with 1 Mohm output resistance, enable and mid-scale code 32 on the 1.2 V pins through 100 ohm
 .param vddd=1.2 enable=1
 
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 iref vcc iref_pin 100u
+riref vcc iref_pin 1meg
 cref iref_pin 0 1p
 
 venable enable_src 0 {enable*vddd}

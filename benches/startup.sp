@@ -8,6 +8,7 @@
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 iref vcc iref 100u
+riref vcc iref 1meg
 cref iref 0 1p
 
 * enable, a 1.2 V edge through the kit buffer and a level shifter, and code 32 on the same path

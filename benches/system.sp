@@ -8,10 +8,11 @@
 * LO and RF start once ready has had time to rise
 .param rf_start=5.6u
 
-* supplies and reference
+* supplies, and the reference with 1 Mohm output resistance
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 iref vcc iref_pin 100u
+riref vcc iref_pin 1meg
 cref iref_pin 0 1p
 
 * pins of the control logic: reset and enable through 100 ohm, code 32 on trim. The 50 MHz clock is made

@@ -21,8 +21,9 @@ FIXTURE = """
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 
-* reference current and enable
+* reference current with 1 Mohm output resistance, and enable
 iref vcc iref_pin 100u
+riref vcc iref_pin 1meg
 cref iref_pin 0 1p
 venable enable_src 0 {vddd}
 renable enable_src bias_en 100

@@ -72,8 +72,11 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   code 16 and at code 32. 1e12 ohm from every node to ground (ngspice rshunt) let those converge,
   but two typical samples then failed (code 47 at 27 C, code 31 at 2.375 V and 125 C). 1e-10 S of
   gmin across every junction lets all of them converge. Together they draw 0.1 nA a volt at most,
-  against the 0.13 uA trickle of a disabled branch, and they are set for every bench. The circuit
-  itself still needs a look for the cause.
+  against the 0.13 uA trickle of a disabled branch, and they are set for every bench. Two more
+  typical samples still failed, both with the solver stuck at the bias reference device. The cause
+  was the bench's ideal 100 uA reference source, which left the reference node with no DC path
+  but the reference device itself. Every bench now gives the reference source 1 Mohm of output
+  resistance, as a real current source has, and the failing samples converge at once.
 
 ## Bias, LO buffer and level shifter
 
