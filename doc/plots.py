@@ -20,23 +20,34 @@ OUT = ROOT / "doc"
 
 
 def run_folder(bench):
-    found = sorted(RUNS.glob(f"**/{bench}/tt_temp_27"))
+    # a whole run keeps its benches under spec/, single-bench runs under howler_rx.sim.*/spec/
+    found = sorted(RUNS.glob(f"spec/{bench}/tt_temp_27")) + sorted(RUNS.glob(f"howler_rx.sim.*/spec/{bench}/tt_temp_27"))
     if not found:
         sys.exit(f"plots: no run of {bench} at tt, 27 C under {RUNS}; run make plots")
-    return found[-1]
+    return found[0]
+
+
+def new_plot(title, xlabel, ylabel):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.set_title(title, fontsize=9)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, linewidth=0.3)
+    return figure, axis
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(OUT / name)
 
 
 def if_output():
     data = np.loadtxt(run_folder("conversion") / "if_output.txt")
     time, positive, negative = data[:, 0], data[:, 1], data[:, 3]
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axis = new_plot("IF output, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm (schematic, tt, 27 C)",
+                            "time (ns)", "v(ifp) - v(ifn) (mV)")
     axis.plot(time * 1e9, (positive - negative) * 1e3, linewidth=0.8)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("v(ifp) - v(ifn) (mV)")
-    axis.set_title("IF output, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm (schematic, tt)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "if_output.png")
+    save(figure, "if_output.png")
 
 
 def compression():
@@ -45,30 +56,20 @@ def compression():
     if len(points) < 3:
         sys.exit("plots: the p1db run printed too few points")
     power, gain = np.array(points).T
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axis = new_plot("Compression at 61 GHz (schematic, tt, 27 C)", "RF input power (dBm)", "conversion gain (dB)")
     axis.plot(power, gain, marker="o")
     axis.axhline(gain[0] - 1, linestyle="--", linewidth=0.8, color="grey")
-    axis.set_xlabel("RF input power (dBm)")
-    axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Compression at 61 GHz (schematic, tt, 27 C)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "compression.png")
+    save(figure, "compression.png")
 
 
 def input_match():
     data = np.loadtxt(run_folder("lna_sp") / "s11.txt")
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axis = new_plot("LNA input match with the mixer as load (schematic, tt, 27 C)", "frequency (GHz)", "S11 (dB)")
     axis.plot(data[:, 0] / 1e9, data[:, 1])
     axis.axvspan(59, 63, color="grey", alpha=0.2)
     axis.axhline(-10, linestyle="--", linewidth=0.8, color="grey")
     axis.set_xlim(40, 80)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("S11 (dB)")
-    axis.set_title("LNA input match with the mixer as load (schematic, tt, 27 C)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "input_match.png")
+    save(figure, "input_match.png")
 
 
 if __name__ == "__main__":

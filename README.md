@@ -20,23 +20,38 @@ the output offset once on the production tester.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), worst case over the corners and temperatures
-that each row runs. They come from single-bench runs (`signoff sim signoff/howler_rx.toml BENCH
---corner tt|slow|fast`); the CI run of `make test` repeats every one of them.
+Every figure is from the schematic (no block is drawn yet), the worst over the corners, temperatures
+and samples that its row runs. Rows marked CI come from the run of `make test` on a clean clone
+(`signoff run signoff/howler_rx.toml`); the others come from single-bench runs (`signoff sim
+signoff/howler_rx.toml BENCH --corner tt|slow|fast`) on the same circuit, and CI repeats each of
+them. Stretch rows gate nothing. Open rows, and the parts not built yet, are in signoff/pending.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Conversion gain, 61 GHz RF at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 22.5 dB | slow, 125 C |
-| Conversion gain of the whole macro with its logic | at least 15 dB | see CI | tt |
-| Power | at most 125 mW | 107.3 mW | tt |
-| LNA S11, 59 to 63 GHz | at most -10 dB | -14.3 dB | fast |
-| LNA and balun stability mu, 1 to 150 GHz | at least 1 | 1.096 | fast |
-| LNA noise figure at 61 GHz | at most 8 dB | 6.79 dB | slow |
-| IF amplifier input noise at 1 kHz, worst of codes 0, 32, 63 | at most 20 nV/rtHz | 16.2 nV/rtHz | slow, 125 C |
-| IF bandwidth | at least 1 GHz | 1.67 GHz | slow, 125 C |
-| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.376 V | fast |
-| Vce at 2.625 V | at most 1.6 V | 1.555 V | fast |
-| Bias start-up | at most 2 us | 0.050 us | fast |
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 22.5 dB | slow, 125 C | CI |
+| Conversion gain of the whole macro with its logic | at least 15 dB | 26.05 dB (conversion bench 26.01 dB) | tt | CI |
+| Power | at most 125 mW | 107.3 mW | tt | CI |
+| LNA S11, 59 to 63 GHz | at most -10 dB | -14.3 dB | fast, -40 C | CI |
+| LNA and balun stability mu, 1 to 150 GHz | at least 1 | 1.096 | fast, -40 C | CI |
+| LNA noise figure at 61 GHz | at most 8 dB | 6.79 dB | slow, 125 C | CI |
+| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.2 nV/rtHz | slow, 125 C | CI |
+| IF bandwidth | at least 1 GHz | 1.67 GHz | slow, 125 C | CI |
+| Offset after trim, 27 C, 2.5 V | at most 4 mV | 1.38 mV in 13 samples; 2 samples did not converge (open) | tt, slow | CI |
+| Trim range beyond the untrimmed offset | at least 25% | 553% in 13 samples (open) | tt, slow | CI |
+| Offset drift with the code held | at most 15 mV | 6.51 mV in 13 samples (open) | slow | CI |
+| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.376 V | fast | single bench |
+| Vce at 2.625 V, enabled | at most 1.6 V | 1.555 V | fast, 125 C | single bench |
+| Vce at 2.625 V, disabled | at most 1.6 V | 2.59 V (open) | fast, 125 C | single bench |
+| Bias start-up | at most 2 us | 0.050 us | fast | single bench |
+| Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | single bench |
+| Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | single bench |
+| Model against transistors | at most 1 dB | not built (open) | | |
+| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.3 dB | tt | single bench |
+| Input P1dB (stretch) | at least -35 dBm | measured by CI only | tt | |
+
+The system bench, the whole macro with howler_ctrl in co-simulation over 5.6 us, took 14 minutes of
+wall time in the CI run, beside the other benches. A whole CI run takes about 50 minutes of wall time on 8 cores, most of
+it in the 24 trim sessions.
 
 ## Set-up
 
