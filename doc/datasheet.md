@@ -73,14 +73,14 @@ Worst figure over the corners, temperatures and samples of each row. CI marks th
 | Offset after trim, 27 C, 2.5 V | at most 4 mV | 1.38 mV in 13 samples; 2 samples did not converge (open) | tt, slow | CI |
 | Trim range beyond the untrimmed offset | at least 25% | 553% in 13 samples (open) | tt, slow | CI |
 | Offset drift with the code held | at most 15 mV | 6.51 mV in 13 samples (open) | slow | CI |
-| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.376 V | fast | single bench |
-| Vce at 2.625 V, enabled | at most 1.6 V | 1.555 V | fast, 125 C | single bench |
-| Vce at 2.625 V, disabled | at most 1.6 V | 2.59 V (open) | fast, 125 C | single bench |
-| Bias start-up | at most 2 us | 0.050 us | fast | single bench |
-| Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | single bench |
-| Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | single bench |
+| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.374 V | fast | CI |
+| Vce at 2.625 V, enabled | at most 1.6 V | 1.551 V | fast, 125 C | CI |
+| Vce at 2.625 V, disabled | at most 1.6 V | 2.59 V (open) | fast, 125 C | CI |
+| Bias start-up | at most 2 us | 0.050 us | fast | CI |
+| Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | CI |
+| Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | CI |
 | Model against transistors | at most 1 dB | not built (open) | | |
-| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.3 dB | tt | single bench |
+| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.33 dB | tt | CI |
 | Input P1dB (stretch) | at least -35 dBm | measured by CI only | tt | |
 
 The noise figure is a cascade estimate: ngspice has no periodic noise analysis, so the IF path is
