@@ -70,9 +70,9 @@ Worst figure over the corners, temperatures and samples of each row. CI marks th
 | LNA noise figure at 61 GHz | at most 8 dB | 6.79 dB | slow, 125 C | CI |
 | IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.2 nV/rtHz | slow, 125 C | CI |
 | IF bandwidth | at least 1 GHz | 1.67 GHz | slow, 125 C | CI |
-| Offset after trim, 27 C, 2.5 V | at most 4 mV | 1.38 mV in 13 samples; 2 samples did not converge (open) | tt, slow | CI |
-| Trim range beyond the untrimmed offset | at least 25% | 553% in 13 samples (open) | tt, slow | CI |
-| Offset drift with the code held | at most 15 mV | 6.51 mV in 13 samples (open) | slow | CI |
+| Offset after trim, 27 C, 2.5 V | at most 4 mV | 1.38 mV in 22 samples; 2 samples did not converge (open) | tt, slow, fast | CI |
+| Trim range beyond the untrimmed offset | at least 25% | 553% in 22 samples (open) | tt, slow, fast | CI |
+| Offset drift with the code held | at most 15 mV | 6.51 mV in 22 samples (open) | slow | CI |
 | Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.374 V | fast | CI |
 | Vce at 2.625 V, enabled | at most 1.6 V | 1.551 V | fast, 125 C | CI |
 | Vce at 2.625 V, disabled | at most 1.6 V | 2.59 V (open) | fast, 125 C | CI |
