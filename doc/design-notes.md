@@ -77,7 +77,7 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   was the bench's ideal 100 uA reference source, which left the reference node with no DC path
   but the reference device itself. Every bench now gives the reference source 1 Mohm of output
   resistance, as a real current source has, and the failing samples converge at once.
-- **Trim session still loses its operating point (open).** In the CI run typical sample 3 failed at
+- **Trim session still loses its operating point (open).** In the CI run slow sample 6 failed, and typical sample 3 failed at
   2.625 V, 125 C and code 31, again with the solver stuck at the bias reference device xq0 and its
   beta helper. The reference loop itself needs a start-up path or a defined initial state; until
   then the three trim rows are listed open.
