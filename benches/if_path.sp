@@ -28,21 +28,24 @@ xbias vcc 0 iref en enb cta ctb ib1 ib2 icas iblo ibrep iterm ibif ibdac bias
 
 * RF front end, input terminated
 rrf rfin 0 50
-xlna vcc 0 rfin lna_out ib1 ib2 icas lna
+xlna vcc 0 rfin lna_out ib1 ib2 icas en enb lna
 xbalun lna_out vcc emp emn cta ctb balun
+* balun secondary route, estimate
+cwep emp 0 4f
+cwen emn 0 4f
 
 * LO buffer behind its 100 ohm source, held at the positive LO peak
 * The peak is a floating DC source across the quad bases, so its current runs through
 * the buffer's own bias resistors and the base common mode stays the buffer's.
 rlop lop 0 50
 rlon lon 0 50
-xlo vcc 0 lop lon lobp lobn iblo ibrep iterm lo_buffer
+xlo vcc 0 lop lon lobp lobn iblo ibrep iterm enb lo_buffer
 vpeak lobp lobn dc {2*lo_peak}
 
 * IF test current into the quad emitters
 iin emp emn dc 0 ac 1m
 
-xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
 
 * next stage
 clp ifp 0 2p

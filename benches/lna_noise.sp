@@ -12,18 +12,21 @@ Xbias vcc 0 iref_pin en enb cta ctb ib1 ib2 icas iblo ibrep iterm ibif ibdac bia
 * source resistor kept noiseless, so F = 1 + Sin/(4 k T0 50)
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
-Xlna vcc 0 rfin out ib1 ib2 icas lna
+Xlna vcc 0 rfin out ib1 ib2 icas en enb lna
 Xbalun out vcc emp emn cta ctb balun
+* balun secondary route, estimate
+cwep emp 0 4f
+cwen emn 0 4f
 
 * LO pins terminated, no LO
 Rlop lop 0 50
 Rlon lon 0 50
-Xlo vcc 0 lop lon lobp lobn iblo ibrep iterm lo_buffer
+Xlo vcc 0 lop lon lobp lobn iblo ibrep iterm enb lo_buffer
 Rholdp vcc lobp 2k
 Rholdn lobn 0 2.4k
 
 * core at mid-scale code 32, IF load
-Xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+Xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
 Rlp ifp 0 10k
 Rln ifn 0 10k
 Clp ifp 0 2p

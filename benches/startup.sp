@@ -37,16 +37,19 @@ vctb ctb ctb_bias 0
 
 * RF front end, input terminated
 rrf rfin 0 50
-xlna vcc 0 rfin lna_out ib1 ib2 icas lna
+xlna vcc 0 rfin lna_out ib1 ib2 icas en enb lna
 xbalun lna_out vcc emp emn cta ctb balun
+* balun secondary route, estimate
+cwep emp 0 4f
+cwen emn 0 4f
 
 * LO buffer, LO off behind its 100 ohm source
 rlop lop 0 50
 rlon lon 0 50
-xlo vcc 0 lop lon lobp lobn iblo ibrep iterm lo_buffer
+xlo vcc 0 lop lon lobp lobn iblo ibrep iterm enb lo_buffer
 
 * core into the IF load
-xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
 rlp ifp 0 10k
 rln ifn 0 10k
 clp ifp 0 2p

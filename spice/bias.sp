@@ -68,10 +68,21 @@ xmns ns ns vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6
 xmcas icas ns vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
 xmterm iterm ns vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
 
+* disabled levels for the cascode bases and the LO termination
+* With every branch at its trickle these levels rise to vcc, and the devices under the
+* cascodes and the LO followers would see 2.1 V. enb sinks about 115 uA from icas through the
+* LNA's 7.2 kohm, which holds the cascode bases near 1.8 V at 2.625 V, and about 320 uA from
+* iterm through the LO buffer's 3.5 kohm, which leaves the LO followers off.
+xrcasd icas icasd vss rppd w=0.5u l=29u
+xmcasd icasd enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrtermd iterm itermd vss rppd w=1u l=18u
+xmtermd itermd enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * tail reference, 100 uA at the tail density of 100 uA per Nx
 xrctr ctr ctrc vss rppd w=1u l=11.3u
 xqtr ctrc vbt vss vss npn13G2 Nx=1
-xrcht vcc cht vss rppd w=1u l=19u
+xmsht hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrcht hsup cht vss rppd w=1u l=19u
 xqht cht ctr vbt vss npn13G2 Nx=2
 * helper pulldown, about 100 uA, well above the tails' base current at low beta
 xrht vbt vss vss rppd w=2u l=62u

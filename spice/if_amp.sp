@@ -1,5 +1,5 @@
 * if_amp: degenerated bipolar pair with emitter-follower outputs
-.subckt if_amp vcc vss inp inn ifp ifn tapp tapn ibif
+.subckt if_amp vcc vss inp inn ifp ifn tapp tapn ibif en enb
 
 * input pair
 * Eight Nx=1 units a side. Their base-current 1/f noise sees only the 40 ohm mixer side
@@ -31,48 +31,139 @@ XRDn tapn tail vss rppd w=79u l=15.2u
 XRLp vcc colp vss rppd w=29.7u l=40.4u
 XRLn vcc coln vss rppd w=29.7u l=40.4u
 
-* output followers, Nx=4 units for low base-current 1/f noise through the loads
-XFPa vcc colp ifp vss npn13G2 Nx=4
-XFPb vcc colp ifp vss npn13G2 Nx=4
-XFPc vcc colp ifp vss npn13G2 Nx=4
-XFPd vcc colp ifp vss npn13G2 Nx=4
-XFNa vcc coln ifn vss npn13G2 Nx=4
-XFNb vcc coln ifn vss npn13G2 Nx=4
-XFNc vcc coln ifn vss npn13G2 Nx=4
-XFNd vcc coln ifn vss npn13G2 Nx=4
+* output followers, 16 Nx=1 units a side for low base-current 1/f noise through the loads
+XFP0 vcc colp ifp vss npn13G2 Nx=1
+XFP1 vcc colp ifp vss npn13G2 Nx=1
+XFP2 vcc colp ifp vss npn13G2 Nx=1
+XFP3 vcc colp ifp vss npn13G2 Nx=1
+XFP4 vcc colp ifp vss npn13G2 Nx=1
+XFP5 vcc colp ifp vss npn13G2 Nx=1
+XFP6 vcc colp ifp vss npn13G2 Nx=1
+XFP7 vcc colp ifp vss npn13G2 Nx=1
+XFP8 vcc colp ifp vss npn13G2 Nx=1
+XFP9 vcc colp ifp vss npn13G2 Nx=1
+XFP10 vcc colp ifp vss npn13G2 Nx=1
+XFP11 vcc colp ifp vss npn13G2 Nx=1
+XFP12 vcc colp ifp vss npn13G2 Nx=1
+XFP13 vcc colp ifp vss npn13G2 Nx=1
+XFP14 vcc colp ifp vss npn13G2 Nx=1
+XFP15 vcc colp ifp vss npn13G2 Nx=1
+XFN0 vcc coln ifn vss npn13G2 Nx=1
+XFN1 vcc coln ifn vss npn13G2 Nx=1
+XFN2 vcc coln ifn vss npn13G2 Nx=1
+XFN3 vcc coln ifn vss npn13G2 Nx=1
+XFN4 vcc coln ifn vss npn13G2 Nx=1
+XFN5 vcc coln ifn vss npn13G2 Nx=1
+XFN6 vcc coln ifn vss npn13G2 Nx=1
+XFN7 vcc coln ifn vss npn13G2 Nx=1
+XFN8 vcc coln ifn vss npn13G2 Nx=1
+XFN9 vcc coln ifn vss npn13G2 Nx=1
+XFN10 vcc coln ifn vss npn13G2 Nx=1
+XFN11 vcc coln ifn vss npn13G2 Nx=1
+XFN12 vcc coln ifn vss npn13G2 Nx=1
+XFN13 vcc coln ifn vss npn13G2 Nx=1
+XFN14 vcc coln ifn vss npn13G2 Nx=1
+XFN15 vcc coln ifn vss npn13G2 Nx=1
 
 * reference with beta helper, 100 uA at 50 mV of degeneration
-* The collector resistors keep both Vce under 1.6 V.
+* The collector resistors keep both Vce under 1.6 V. The helper's collector is switched
+* off while disabled, because its resistor then drops nothing and it would see 1.9 V.
 XRC ibif cref vss rppd w=5.2u l=60u
 XQR cref bias eref vss npn13G2 Nx=1
 XRR eref vss vss rppd w=12.5u l=24u
-XRHC vcc chelp vss rppd w=3.2u l=123u
+XMPH hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRHC hsup chelp vss rppd w=3.2u l=123u
 XQH chelp ibif bias vss npn13G2 Nx=1
 XRH bias vss vss rppd w=2u l=169u
 
-* tail and follower sinks, 2.5 mA each at the reference current density
-XQTa tail bias et vss npn13G2 Nx=5
-XQTb tail bias et vss npn13G2 Nx=5
-XQTc tail bias et vss npn13G2 Nx=5
-XQTd tail bias et vss npn13G2 Nx=5
-XQTe tail bias et vss npn13G2 Nx=5
+* tail and follower sinks, 2.5 mA each, 25 Nx=1 units at the reference density
+XQT0 tsink bias et vss npn13G2 Nx=1
+XQT1 tsink bias et vss npn13G2 Nx=1
+XQT2 tsink bias et vss npn13G2 Nx=1
+XQT3 tsink bias et vss npn13G2 Nx=1
+XQT4 tsink bias et vss npn13G2 Nx=1
+XQT5 tsink bias et vss npn13G2 Nx=1
+XQT6 tsink bias et vss npn13G2 Nx=1
+XQT7 tsink bias et vss npn13G2 Nx=1
+XQT8 tsink bias et vss npn13G2 Nx=1
+XQT9 tsink bias et vss npn13G2 Nx=1
+XQT10 tsink bias et vss npn13G2 Nx=1
+XQT11 tsink bias et vss npn13G2 Nx=1
+XQT12 tsink bias et vss npn13G2 Nx=1
+XQT13 tsink bias et vss npn13G2 Nx=1
+XQT14 tsink bias et vss npn13G2 Nx=1
+XQT15 tsink bias et vss npn13G2 Nx=1
+XQT16 tsink bias et vss npn13G2 Nx=1
+XQT17 tsink bias et vss npn13G2 Nx=1
+XQT18 tsink bias et vss npn13G2 Nx=1
+XQT19 tsink bias et vss npn13G2 Nx=1
+XQT20 tsink bias et vss npn13G2 Nx=1
+XQT21 tsink bias et vss npn13G2 Nx=1
+XQT22 tsink bias et vss npn13G2 Nx=1
+XQT23 tsink bias et vss npn13G2 Nx=1
+XQT24 tsink bias et vss npn13G2 Nx=1
 XRT et vss vss rppd w=62.4u l=4.5u
-XQSPa ifp bias esp vss npn13G2 Nx=5
-XQSPb ifp bias esp vss npn13G2 Nx=5
-XQSPc ifp bias esp vss npn13G2 Nx=5
-XQSPd ifp bias esp vss npn13G2 Nx=5
-XQSPe ifp bias esp vss npn13G2 Nx=5
+
+XQSP0 fsp bias esp vss npn13G2 Nx=1
+XQSP1 fsp bias esp vss npn13G2 Nx=1
+XQSP2 fsp bias esp vss npn13G2 Nx=1
+XQSP3 fsp bias esp vss npn13G2 Nx=1
+XQSP4 fsp bias esp vss npn13G2 Nx=1
+XQSP5 fsp bias esp vss npn13G2 Nx=1
+XQSP6 fsp bias esp vss npn13G2 Nx=1
+XQSP7 fsp bias esp vss npn13G2 Nx=1
+XQSP8 fsp bias esp vss npn13G2 Nx=1
+XQSP9 fsp bias esp vss npn13G2 Nx=1
+XQSP10 fsp bias esp vss npn13G2 Nx=1
+XQSP11 fsp bias esp vss npn13G2 Nx=1
+XQSP12 fsp bias esp vss npn13G2 Nx=1
+XQSP13 fsp bias esp vss npn13G2 Nx=1
+XQSP14 fsp bias esp vss npn13G2 Nx=1
+XQSP15 fsp bias esp vss npn13G2 Nx=1
+XQSP16 fsp bias esp vss npn13G2 Nx=1
+XQSP17 fsp bias esp vss npn13G2 Nx=1
+XQSP18 fsp bias esp vss npn13G2 Nx=1
+XQSP19 fsp bias esp vss npn13G2 Nx=1
+XQSP20 fsp bias esp vss npn13G2 Nx=1
+XQSP21 fsp bias esp vss npn13G2 Nx=1
+XQSP22 fsp bias esp vss npn13G2 Nx=1
+XQSP23 fsp bias esp vss npn13G2 Nx=1
+XQSP24 fsp bias esp vss npn13G2 Nx=1
 XRSP esp vss vss rppd w=62.4u l=4.5u
-XQSNa ifn bias esn vss npn13G2 Nx=5
-XQSNb ifn bias esn vss npn13G2 Nx=5
-XQSNc ifn bias esn vss npn13G2 Nx=5
-XQSNd ifn bias esn vss npn13G2 Nx=5
-XQSNe ifn bias esn vss npn13G2 Nx=5
+
+XQSN0 fsn bias esn vss npn13G2 Nx=1
+XQSN1 fsn bias esn vss npn13G2 Nx=1
+XQSN2 fsn bias esn vss npn13G2 Nx=1
+XQSN3 fsn bias esn vss npn13G2 Nx=1
+XQSN4 fsn bias esn vss npn13G2 Nx=1
+XQSN5 fsn bias esn vss npn13G2 Nx=1
+XQSN6 fsn bias esn vss npn13G2 Nx=1
+XQSN7 fsn bias esn vss npn13G2 Nx=1
+XQSN8 fsn bias esn vss npn13G2 Nx=1
+XQSN9 fsn bias esn vss npn13G2 Nx=1
+XQSN10 fsn bias esn vss npn13G2 Nx=1
+XQSN11 fsn bias esn vss npn13G2 Nx=1
+XQSN12 fsn bias esn vss npn13G2 Nx=1
+XQSN13 fsn bias esn vss npn13G2 Nx=1
+XQSN14 fsn bias esn vss npn13G2 Nx=1
+XQSN15 fsn bias esn vss npn13G2 Nx=1
+XQSN16 fsn bias esn vss npn13G2 Nx=1
+XQSN17 fsn bias esn vss npn13G2 Nx=1
+XQSN18 fsn bias esn vss npn13G2 Nx=1
+XQSN19 fsn bias esn vss npn13G2 Nx=1
+XQSN20 fsn bias esn vss npn13G2 Nx=1
+XQSN21 fsn bias esn vss npn13G2 Nx=1
+XQSN22 fsn bias esn vss npn13G2 Nx=1
+XQSN23 fsn bias esn vss npn13G2 Nx=1
+XQSN24 fsn bias esn vss npn13G2 Nx=1
 XRSN esn vss vss rppd w=62.4u l=4.5u
 
-* wire estimates
-CWcp colp vss 5f
-CWcn coln vss 5f
-CWop ifp vss 10f
-CWon ifn vss 10f
+* disable switches
+* With every branch at its trickle the pair emitters and the outputs float up to a Vbe
+* below vcc, which would leave 2 V across the sinks. These switches open the sinks' collectors
+* instead. 30 mV at 2.5 mA and the slow corner, -40 C.
+XMHT tail en tsink vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u
+XMHP ifp en fsp vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u
+XMHN ifn en fsn vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u
+
 .ends if_amp

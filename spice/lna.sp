@@ -1,5 +1,5 @@
 * lna: two-stage npn13G2 cascode, 59 to 63 GHz
-.subckt lna vcc vss rfin out ib1 ib2 icas
+.subckt lna vcc vss rfin out ib1 ib2 icas en enb
 
 * input match
 Xdc rfin in1 cap_cmim w=18u l=18u         ; 490 fF, -j5 ohm at 61 GHz, taken up by xlb
@@ -35,10 +35,12 @@ Cwout out vss 8f                           ; wire estimate
 XQa1 ca1 ga1 vss vss npn13G2 Nx=1          ; reference diode, 100 uA
 Xra1 ib1 ca1 vss rppd w=0.5u l=5.5u        ; 3 kohm, holds xqa1 Vce under 1.6 V at -40 C
 XQh1 hc1 ib1 ga1 vss npn13G2 Nx=1          ; beta helper
-Xrhc1 vcc hc1 vss rppd w=0.5u l=28u        ; 14 kohm, holds xqh1 Vce under 1.6 V at 2.625 V
+XMh1 hs1 enb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; opens the helper while disabled
+Xrhc1 hs1 hc1 vss rppd w=0.5u l=28u        ; 14 kohm, holds xqh1 Vce under 1.6 V at 2.625 V
 Xrh1 ga1 vss vss rppd w=0.5u l=40u         ; helper pulldown, 40 uA
 XQb1 qb1 ga1 vss vss npn13G2 Nx=5          ; 500 uA
-Xrbx1 pd1 qb1 vss rppd w=1u l=2u           ; 600 ohm, holds xqb1 Vce under 1.6 V
+Xrbx1 pd1 qs1 vss rppd w=1u l=2u           ; 600 ohm, holds xqb1 Vce under 1.6 V
+XMq1 qs1 en qb1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; opens xqb1 while disabled, 60 mV at 500 uA
 XMp1 pd1 pd1 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XMp2 nc1 pd1 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XQc1 nc1 gc1 ec1 vss npn13G2 Nx=1          ; 500 uA, same density as xq1
@@ -51,10 +53,12 @@ Xrb1 nc1 b1 vss rppd w=0.5u l=2.8u         ; 1.5 kohm feed, light enough on the 
 XQa2 ca2 ga2 vss vss npn13G2 Nx=1
 Xra2 ib2 ca2 vss rppd w=0.5u l=5.5u
 XQh2 hc2 ib2 ga2 vss npn13G2 Nx=1
-Xrhc2 vcc hc2 vss rppd w=0.5u l=28u
+XMh2 hs2 enb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; opens the helper while disabled
+Xrhc2 hs2 hc2 vss rppd w=0.5u l=28u
 Xrh2 ga2 vss vss rppd w=0.5u l=40u
 XQb2 qb2 ga2 vss vss npn13G2 Nx=5
-Xrbx2 pd2 qb2 vss rppd w=1u l=2u
+Xrbx2 pd2 qs2 vss rppd w=1u l=2u
+XMq2 qs2 en qb2 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; opens xqb2 while disabled, 60 mV at 500 uA
 XMp3 pd2 pd2 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XMp4 nc2 pd2 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XQc2 nc2 gc2 ec2 vss npn13G2 Nx=1          ; 500 uA, same density as xq3

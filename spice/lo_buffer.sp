@@ -1,5 +1,5 @@
 * lo_buffer: LO termination, emitter followers and quad base bias
-.subckt lo_buffer vcc vss lop lon lobp lobn iblo ibrep iterm
+.subckt lo_buffer vcc vss lop lon lobp lobn iblo ibrep iterm enb
 
 * input coupling, about 1 pF (2.6 ohm at 60.5 GHz)
 xcinp lop ap cap_cmim w=26u l=26u
@@ -37,7 +37,8 @@ xmprep2 vq prep vcc vcc sg13_hv_pmos w=400u l=2u ng=10 as=136e-12 ad=136e-12 ps=
 xrcsr sref csr vss rppd w=1u l=5.5u
 xqsr csr vsb esr vss npn13G2 Nx=1
 xresr esr vss vss rppd w=2u l=8.6u
-xrcsh vcc csh vss rppd w=1u l=11.3u
+xmsh hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrcsh hsup csh vss rppd w=1u l=11.3u
 xqsh csh sref vsb vss npn13G2 Nx=4
 xrsh vsb vss vss rppd w=0.5u l=100u
 
@@ -47,6 +48,15 @@ xqsp fp vsb esp vss npn13G2 Nx=6
 xresp esp vss vss rppd w=10u l=1.58u
 xqsn fn vsb esn vss npn13G2 Nx=6
 xresn esn vss vss rppd w=10u l=1.58u
+
+* follower emitter hold while disabled
+* The bias block pulls the termination level down to about 1.5 V, so the followers are off,
+* and a divider on enb holds both emitter nodes near half of vcc. Without it the sinks see
+* 2.2 V. The helper's collector opens while disabled for the same reason.
+xrfh1 enb fhold vss rppd w=0.5u l=42u
+xrfh2 fhold vss vss rppd w=0.5u l=50u
+xmfhp fp enb fhold vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xmfhn fn enb fhold vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * coupling to the quad bases, 216 fF
 * Sized against the 75 fF quad base node for 0.18 to 0.19 V peak a side.

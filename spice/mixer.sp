@@ -38,11 +38,4 @@ XRLn mid outn vss rppd w=107u l=16.2u
 XCFp outp vcc cap_cmim w=10u l=10u
 XCFn outn vcc cap_cmim w=10u l=10u
 
-* wire estimates
-CWep emp vss 4f
-CWen emn vss 4f
-CWbp lobp vss 5f
-CWbn lobn vss 5f
-CWop outp vss 10f
-CWon outn vss 10f
 .ends mixer
