@@ -1,11 +1,13 @@
 # howler-rx: build, main job and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl run test unit signoff logic flow plots clean
+.PHONY: all deps rtl run test unit signoff logic flow plots clean gds layout-plot
 
 all: rtl
 
@@ -26,7 +28,7 @@ run: rtl
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@for config in $(SIGNED); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: unit signoff
@@ -51,3 +53,15 @@ plots: rtl
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(SIGNOFF) sim signoff/howler_rx.toml conversion lna_sp p1db --corner tt --at temp=27
 	$(PYTHON) doc/plots.py
+
+# core layout, built from its script
+gds: build/gds/howler_core.gds
+
+build/gds/howler_core.gds: layout/howler_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/howler_core.py $@
+
+# core layout picture for the docs
+layout-plot: doc/core_layout.png
+
+doc/core_layout.png: build/gds/howler_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
