@@ -70,10 +70,10 @@ xmterm iterm ns vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=20
 
 * disabled levels for the cascode bases and the LO termination
 * With every branch at its trickle these levels rise to vcc, and the devices under the
-* cascodes and the LO followers would see 2.1 V. enb sinks about 115 uA from icas through the
-* LNA's 7.2 kohm, which holds the cascode bases near 1.8 V at 2.625 V, and about 320 uA from
+* cascodes and the LO followers would see 2.1 V. enb sinks about 125 uA from icas through the
+* LNA's 7.2 kohm, which holds the cascode bases near 1.7 V at 2.625 V, and about 320 uA from
 * iterm through the LO buffer's 3.5 kohm, which leaves the LO followers off.
-xrcasd icas icasd vss rppd w=0.5u l=29u
+xrcasd icas icasd vss rppd w=0.5u l=25.7u
 xmcasd icasd enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrtermd iterm itermd vss rppd w=1u l=18u
 xmtermd itermd enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -116,10 +116,20 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 - **Co-simulated logic counted extra clock edges.** With 0.2 ns clock edges, ngspice rejected time
   steps across an edge, and d_cosim cannot take back an edge it has passed to Icarus, so an 8-bit
   counter ran about 20% fast. With the 2 ns edges of the system bench the count is right.
-- **Channel disabled at 2.625 V (open).** With every branch at its trickle the resistor drops that
-  share the supply vanish. The quad reaches 2.59 V Vce, the IF tail sinks 2.1 V, the LNA devices
-  2.1 V and the LO sinks 2.2 V. Clamps that hold the middle of each stack while disabled are not
-  built yet.
+- **Channel disabled at 2.625 V.** With every branch at its trickle the resistor drops that
+  share the supply vanish. The quad reached 2.59 V Vce, the IF tail sinks 2.1 V, the LNA devices
+  2.1 to 2.3 V, the LO sinks 2.2 V and the beta helpers 1.8 to 1.9 V. Each stack now has a hold
+  that acts only while enb is high. A divider on enb holds the quad emitters and the LO follower
+  emitters near half of vcc through small hv nMOS switches. The bias block pulls the cascode bases
+  and the LO termination down through switched resistors, so the cascodes split the supply with
+  the devices under them and the LO followers are off. hv nMOS switches gated by en open the
+  collectors of the IF tail and follower sinks and of the LNA's 500 uA mirror devices, and hv pMOS
+  switches open the collector resistors of the beta helpers. The worst disabled Vce is now
+  1.46 V (headroom bench with enable = 0, slow corner, 125 C).
+- **Cascode hold too high when hot.** The first cascode-base hold sat at 1.92 V. At 125 C the
+  trickle Vbe of the cascode is only about 0.45 V, so the devices under it still saw 1.65 V. The
+  hold is now about 1.7 V, which balances the devices under the cascodes (hot) against the
+  cascodes themselves (cold), and no LNA device sees more than 1.46 V.
 
 ## Control logic flow
 
