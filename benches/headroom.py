@@ -1,7 +1,8 @@
 """Largest forward base-collector voltage and largest Vce of every HBT over a transient.
 
 Reads the expanded listing that the deck prints (ngspice 'listing e') from run.log and the
-waveforms of headroom.raw (ngspice ASCII raw), both in $SIGNOFF_DIR.
+waveforms of an ngspice ASCII raw file, headroom.raw unless another name is given, both in
+$SIGNOFF_DIR.
 """
 
 import os
@@ -78,11 +79,16 @@ def worst(listing, waves):
     return forward, across
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) > 1:
+        print("usage: headroom.py [RAW_FILE]", file=sys.stderr)
+        return 2
+    raw_name = arguments[0] if arguments else "headroom.raw"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         listing = (folder / "run.log").read_text(errors="replace")
-        (vbc, vbc_device), (vce, vce_device) = worst(listing, read_raw(folder / "headroom.raw"))
+        (vbc, vbc_device), (vce, vce_device) = worst(listing, read_raw(folder / raw_name))
     except (HeadroomError, OSError) as error:
         print(f"headroom failed: {error}", file=sys.stderr)
         return 1

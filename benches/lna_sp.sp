@@ -3,8 +3,8 @@ lna_sp: LNA input match with the mixer as load, and stability of LNA and balun a
 .include pins.sp
 
 * The quad bases are held about 0.5 V apart by DC through the LO buffer's base feed (rholdp,
-* rholdn), so one device of each pair conducts. The two-port copy holds its centre taps at their DC
-* level.
+* rholdn), so one device of each pair conducts. In the two-port copy the bias block's own tails
+* sit on the centre taps, and port 3 gets its DC through a bias tee.
 
 * controls and bias
 Xcontrols vddd vcc 0 bias_en code5 code4 code3 code2 code1 code0 en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_controls
@@ -35,7 +35,7 @@ Clp ifp 0 2p
 Cln ifn 0 2p
 
 * two-port copy, ports 2 and 3
-* Its own bias block feeds the LNA, and its tails sink from the held centre taps.
+* Its own bias block feeds the LNA, and its tails sink from the centre taps as in the receiver.
 Ireft vcc ireft 100u
 Rireft vcc ireft 1meg
 Creft ireft 0 1p
@@ -44,28 +44,41 @@ V2 rfint 0 dc 0 ac 1 portnum 2 z0 50
 Xlnat vcc 0 rfint outt ib1t ib2t icast en enb lna
 Xbalunt outt vcc s1t s2t ctat ctbt balun
 V3 s1t s2t dc 0 ac 1 portnum 3 z0 50
-Vcta ctat 0 0.5
-Vctb ctbt 0 0.5
+
+* bias tee of port 3
+* The quad emitters normally carry the tails' 4 mA near 0.5 V. 1 mH is over 6 Mohm at 1 GHz,
+* so the port and the tails see each other alone above the sweep's first point.
+Vfeed feed 0 0.5
+Lfeedp feed s1t 1m
+Lfeedn feed s2t 1m
 
 .control
+set num_threads=1
+
 * quad base split, which must keep one device of each pair on
 op
 let lo_split_v = v(lobp) - v(lobn)
-print lo_split_v
-
-sp lin 150 1g 150g
+let ct_v = v(ctat)
+print lo_split_v ct_v
 
 * S11, 59 to 63 GHz are points 58 to 62
+sp lin 150 1g 150g
 let s11db = db(s_1_1)
 let s11_band = s11db[58,62]
 let s11_max_db = vecmax(s11_band)
+print s11_max_db
+wrdata s11.txt s11db
 
 * Edwards-Sinsky mu of the two-port
+* 100 MHz steps, so that a narrow dip is not stepped over, such as one from the secondary
+* halves with the centre-tap MIM near 9.5 GHz.
+sp lin 1491 1g 150g
 let delta = s_2_2*s_3_3 - s_2_3*s_3_2
 let mu = (1 - abs(s_2_2)^2)/(abs(s_3_3 - delta*conj(s_2_2)) + abs(s_2_3*s_3_2))
 let mu_min = vecmin(mu)
-print s11_max_db mu_min
-wrdata s11.txt s11db
+let mu_at_ghz = vecmax((mu le mu_min) * real(frequency)) / 1e9
+print mu_min mu_at_ghz
+wrdata mu.txt mu
 
 * RF current per emitter lead at 61 GHz for -50 dBm available (2 mV EMF behind 50 ohm)
 ac lin 1 61g 61g

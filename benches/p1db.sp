@@ -1,4 +1,4 @@
-* howler-rx input 1 dB compression, 61 GHz RF swept from -50 to -18 dBm, 60.5 GHz LO at 0 dBm
+* howler-rx input 1 dB compression, 61 GHz RF swept from -50 to -15 dBm, 60.5 GHz LO at 0 dBm
 .include ../spice/howler_rx.sp
 .include ../spice/howler_controls.sp
 .include pins.sp
@@ -35,21 +35,37 @@ rif_sin if_sin 0 1meg
 
 .save v(if_cos) v(if_sin)
 .options klu
-.tran 0.5p 5n 0 0.5p
+* At -50 dBm 2 ps steps agree with the conversion bench's 0.5 ps within 0.03 dB. The IF tone
+* has settled after 2 ns, and at -17 dBm the gain over the following IF period is only 0.014 dB
+* higher.
+.tran 2p 4n 0 2p
 
 .control
+set num_threads=1
+
 * open-circuit RF amplitude for each input power, 2 mV at -50 dBm
 * Each point starts from a fresh operating point: one started from the end of the last transient
-* does not converge.
-foreach power -50 -40 -34 -30 -27 -24 -21 -18
+* does not converge. The points are placed around the knee, which lies near -17 dBm.
+foreach power -50 -22 -19 -17 -15
   reset
   let amplitude = 2e-3 * 10^(($power + 50) / 20)
   alter @vrf[sin] = [ 0 $&amplitude 61e9 ]
   run
-  meas tran if_cos_int integ v(if_cos) from=3n to=5n
-  meas tran if_sin_int integ v(if_sin) from=3n to=5n
-  let gain = 20 * log10(2 * sqrt(if_cos_int^2 + if_sin_int^2) / 2e-9 / (amplitude / 2))
-  echo point $power $&gain
+
+  * A failed measure keeps its old value, so each starts from 1e30 and is checked.
+  let if_cos_int = 1e30
+  let if_sin_int = 1e30
+  meas tran if_cos_int integ v(if_cos) from=2n to=4n
+  meas tran if_sin_int integ v(if_sin) from=2n to=4n
+  if abs(if_cos_int) + abs(if_sin_int) > 1e29
+    echo point $power failed
+  else
+    let gain = 20 * log10(2 * sqrt(if_cos_int^2 + if_sin_int^2) / 2e-9 / (amplitude / 2))
+    echo point $power $&gain
+    if $power = -50
+      echo "cg_db = $&gain"
+    end
+  end
   destroy all
 end
 echo "compression from transients on the schematic"

@@ -11,10 +11,12 @@ iref vcc iref 100u
 riref vcc iref 1meg
 cref iref 0 1p
 
-* enable, a 1.2 V edge through the kit buffer and a level shifter, and code 32 on the same path
+* enable, a 1.2 V edge through the kit buffer and a level shifter, and code 0 on the same path
+* At code 0 the trim DAC puts all of its 64 units on one side, so the IF output shows when
+* the DAC's gate line has settled. At code 32 its differential current is zero.
 venable enable_src 0 pulse(0 {vddd} {t_enable} 100p 100p 1 2)
 renable enable_src bias_en 100
-rcode5 vddd code5 100
+rcode5 code5 0 100
 rcode4 code4 0 100
 rcode3 code3 0 100
 rcode2 code2 0 100
@@ -62,25 +64,40 @@ cln ifn 0 2p
 .tran 2n 8u 0 5n
 
 .control
-save i(vib1) i(vib2) i(viblo) i(vibrep) i(vibif) i(vibdac) i(vicas) i(viterm) i(vcta) i(vctb) v(cta) v(ctb) v(enable_src) v(en)
+set num_threads=1
+save i(vib1) i(vib2) i(viblo) i(vibrep) i(vibif) i(vibdac) i(vicas) i(viterm) i(vcta) i(vctb) v(cta) v(ctb) v(ifp) v(ifn) v(enable_src) v(en)
 run
 
+* A failed measure keeps its old value, so each starts from 1e30 and is checked.
+let failed = 0
+
 * enable instant, from the 1.2 V source
+let t_edge = 1e30
 meas tran t_edge when v(enable_src)=0.6 rise=1
+if t_edge > 1e29
+  let failed = 1
+end
 let t0 = t_edge
 
-* per branch: final current, disabled trickle, last time outside 1 %
-* A branch whose trickle is not below 1 % of its final current never stepped, and it is
-* reported as not settled within the run.
+* per branch: final current, disabled level, last time outside 1 %
+* A branch that moves by less than 1 % of its final current never stepped, and it is
+* reported as not settled within the run. The cascode and termination branches carry the
+* disabled holds' current, so they fall on enable instead of rising.
 let settle = 0
 foreach branch ib1 ib2 iblo ibrep ibif ibdac icas iterm cta ctb
+  let {$branch}_on_a = 1e30
+  let {$branch}_off_a = 1e30
   meas tran {$branch}_on_a avg i(v$branch) from=7u to=8u
   meas tran {$branch}_off_a avg i(v$branch) from=2.5u to=2.9u
   let final = {$branch}_on_a
-  let trickle = {$branch}_off_a
+  let disabled = {$branch}_off_a
+  if abs(final) + abs(disabled) > 1e29
+    let failed = 1
+    let final = 1
+  end
   let outside = (abs(i(v$branch) / final - 1) gt 0.01) * (time gt t0)
   let last = vecmax(outside * time) - t0
-  if abs(trickle / final) > 0.01
+  if abs(disabled / final - 1) < 0.01
     let last = 8u - t0
   end
   if last > settle
@@ -88,11 +105,53 @@ foreach branch ib1 ib2 iblo ibrep ibif ibdac icas iterm cta ctb
   end
 end
 
+let branch_settle_us = settle * 1e6
+print branch_settle_us
+
+* differential IF output, within 1 % of its final value
+* At code 0 it settles 80 to 110 mV from zero over the corners. A final value under 30 mV
+* means that the DAC current did not reach the output, and the run fails rather than time a
+* 1 % band of a few tenths of a millivolt.
+let if_v = v(ifp) - v(ifn)
+let ifp_on_v = 1e30
+let ifn_on_v = 1e30
+let ifp_off_v = 1e30
+let ifn_off_v = 1e30
+meas tran ifp_on_v avg v(ifp) from=7u to=8u
+meas tran ifn_on_v avg v(ifn) from=7u to=8u
+meas tran ifp_off_v avg v(ifp) from=2.5u to=2.9u
+meas tran ifn_off_v avg v(ifn) from=2.5u to=2.9u
+let if_on_v = ifp_on_v - ifn_on_v
+let if_off_v = ifp_off_v - ifn_off_v
+if abs(ifp_on_v) + abs(ifn_on_v) + abs(ifp_off_v) + abs(ifn_off_v) > 1e29
+  let failed = 1
+  let if_on_v = 1
+end
+print if_on_v if_off_v
+if abs(if_on_v) < 30m
+  echo "startup failed: the IF output settles at $&if_on_v V at code 0, too small to time"
+  let failed = 1
+end
+let outside = (abs(if_v / if_on_v - 1) gt 0.01) * (time gt t0)
+let if_settle = vecmax(outside * time) - t0
+if abs(if_off_v / if_on_v - 1) < 0.01
+  let if_settle = 8u - t0
+end
+let if_settle_us = if_settle * 1e6
+print if_settle_us
+if if_settle > settle
+  let settle = if_settle
+end
+
 meas tran cta_v avg v(cta) from=7u to=8u
 meas tran ctb_v avg v(ctb) from=7u to=8u
 meas tran cta_off_v avg v(cta) from=2.5u to=2.9u
 meas tran ctb_off_v avg v(ctb) from=2.5u to=2.9u
 let settle_us = settle * 1e6
-echo "settle_us = $&settle_us"
+if failed > 0
+  echo "startup failed: a measure found nothing"
+else
+  echo "settle_us = $&settle_us"
+end
 .endc
 .end

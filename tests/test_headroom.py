@@ -44,3 +44,37 @@ def test_missing_node_fails():
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(headroom.HeadroomError, match="no waveforms"):
         headroom.read_raw(tmp_path / "absent.raw")
+
+
+def run_folder(tmp_path, raw_name):
+    (tmp_path / "run.log").write_text((CASES / "headroom_listing.log").read_text())
+    (tmp_path / raw_name).write_text((CASES / "headroom_small.raw").read_text())
+    return tmp_path
+
+
+def test_main_reads_the_named_raw_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, "enable_edges.raw")))
+    assert headroom.main(["enable_edges.raw"]) == 0
+    printed = capsys.readouterr().out
+    assert "vce_max_v = 1.7000" in printed
+    assert "vbc_max_v = 0.2000" in printed
+
+
+def test_main_reads_headroom_raw_by_default(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, "headroom.raw")))
+    assert headroom.main([]) == 0
+    assert "vce_max_v = 1.7000" in capsys.readouterr().out
+
+
+def test_main_without_the_named_raw_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, "headroom.raw")))
+    assert headroom.main(["enable_edges.raw"]) == 1
+    captured = capsys.readouterr()
+    assert "vce_max_v" not in captured.out
+    assert "no waveforms" in captured.err
+
+
+def test_main_with_two_raw_files_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, "headroom.raw")))
+    assert headroom.main(["headroom.raw", "other.raw"]) == 2
+    assert "vce_max_v" not in capsys.readouterr().out

@@ -52,3 +52,8 @@ def test_too_few_points_fail():
 def test_garbled_point_fails():
     with pytest.raises(p1db.CompressionError, match="not a number"):
         p1db.points("point -50 25.0\npoint -40 nanx\npoint -30 20\n")
+
+
+def test_failed_measure_in_the_log_fails():
+    with pytest.raises(p1db.CompressionError, match="not a number"):
+        p1db.points("point -50 26.0\npoint -22 25.8\npoint -19 failed\npoint -17 24.9\n")
