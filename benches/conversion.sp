@@ -34,6 +34,9 @@ rif_cos if_cos 0 1meg
 rif_sin if_sin 0 1meg
 
 .save v(ifp) v(ifn) v(if_cos) v(if_sin) v(vcc) v(vddd) i(vcc) i(vddd)
+* The operating point at 2.625 V and 125 C (fast corner) fails a plain Newton start in the HBT model.
+* 1e12 ohm from every node and 1e-10 S across every junction let it converge, 0.1 nA a volt at most.
+.options rshunt=1e12 gmin=1e-10
 * KLU is about 1.5 times faster here than the default solver, with the same result
 .options klu
 .tran 0.5p 5n 0 0.5p

@@ -53,6 +53,9 @@ cln ifn 0 2p
 rlp ifp 0 10k
 rln ifn 0 10k
 
+* The operating point at 2.625 V and 125 C (fast corner) fails a plain Newton start in the HBT model.
+* 1e12 ohm from every node and 1e-10 S across every junction let it converge, 0.1 nA a volt at most.
+.options rshunt=1e12 gmin=1e-10
 .control
 set num_threads=1
 

@@ -34,6 +34,8 @@ rif_cos if_cos 0 1meg
 rif_sin if_sin 0 1meg
 
 .save v(if_cos) v(if_sin)
+* With 2 ps steps the gain at -50 dBm reads 0.4 dB low unless the tolerance is tight.
+.options reltol=1e-4
 .options klu
 * At -50 dBm 2 ps steps agree with the conversion bench's 0.5 ps within 0.03 dB. The IF tone
 * has settled after 2 ns, and at -17 dBm the gain over the following IF period is only 0.014 dB

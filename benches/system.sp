@@ -71,6 +71,9 @@ rif_sin if_sin 0 1meg
 
 .save v(ifp) v(ifn) v(if_cos) v(if_sin) v(ready) v(bias_en) v(code5) v(code4)
 * a coarse step for the start-up; the truncation-error control takes the RF step once the sources start
+* As for the conversion and start-up benches: the operating point at the fast corner and the
+* enable edge.
+.options rshunt=1e12 gmin=1e-10 reltol=1e-4
 .options klu
 .tran 100p 5.605u
 
