@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from howler_trim import TrimError, binary_search, check_log, drift_mv, pick_code, read_wrdata, spare_pct, tone, window_mean
+from howler_trim.session import finished
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 500e6
@@ -103,6 +104,19 @@ def test_aborted_log_fails():
 
 def test_clean_log_passes():
     check_log((CASES / "ngspice_clean.log").read_text())
+
+
+# end of each ngspice command
+
+def test_mark_alone_or_behind_a_reset_prompt():
+    assert finished("@@done4\n", "@@done4")
+    assert finished("ngspice 1 -> @@done4\n", "@@done4")
+
+
+def test_command_echo_and_other_marks_are_not_the_end():
+    assert not finished("ngspice 359 -> echo @@done4\n", "@@done4")
+    assert not finished("@@done41\n", "@@done4")
+    assert not finished("@@done4 failed\n", "@@done4")
 
 
 # code choice

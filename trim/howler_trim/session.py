@@ -1,9 +1,17 @@
 """One ngspice process driven through its pipe, so that every run shares one mismatch draw."""
 
+import re
+import resource
 import subprocess
 from pathlib import Path
 
 from .measure import TrimError, check_log
+
+
+def finished(line, mark):
+    """Whether a line of ngspice output is the echo of mark, and not the command that asked for it."""
+    # After an error ngspice resets its prompt and prints the echo behind it, on the same line
+    return re.fullmatch(rf"(ngspice \d+ -> )?{re.escape(mark)}", line.strip()) is not None
 
 
 class Session:
@@ -11,6 +19,7 @@ class Session:
         self.folder = Path(folder)
         self.log = open(self.folder / "session.log", "w")
         self.count = 0
+        self.cpu_s = None
         self.process = subprocess.Popen(["ngspice", "-p", str(Path(deck).resolve())], cwd=self.folder, text=True,
                                         bufsize=1, stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         if "Circuit:" not in self.command("echo loaded"):
@@ -32,7 +41,7 @@ class Session:
             if not line:
                 self.log.write("".join(printed))
                 raise TrimError("ngspice stopped before it finished: " + " / ".join(lines))
-            if line.strip() == mark:
+            if finished(line, mark):
                 break
             printed.append(line)
         text = "".join(printed)
@@ -49,3 +58,5 @@ class Session:
             pass
         self.process.wait()
         self.log.close()
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s = usage.ru_utime + usage.ru_stime
