@@ -22,9 +22,9 @@ vicc vcc vcc_rx 0
 xrx vcc_rx vddd 0 rfin lop lon iref_pin ifp ifn bias_en code5 code4 code3 code2 code1 code0 howler_rx
 
 * Gear integration, as in the start-up bench, and every node for benches/headroom.py
-* At the fast corner the enable edge stops the transient (timestep too small at the bias
-* reference) unless the tolerance is tight.
-.options reltol=1e-4
+* The enable edge stops the transient (timestep too small at the bias reference) unless the
+* tolerance is tight and every node and junction has a path of 1e12 ohm and 1e-10 S.
+.options reltol=1e-4 rshunt=1e12 gmin=1e-10
 .options method=gear
 .tran 2n 8u 0 5n
 

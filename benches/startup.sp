@@ -60,9 +60,9 @@ cln ifn 0 2p
 * The first 3 us run disabled, so the starting point is a settled transient and not the
 * operating point alone. Gear integration, because the trapezoidal rule rings step by step
 * on the trim DAC reference at the slow corner and reads as a 2.5 % error.
-* At the fast corner the enable edge stops the transient (timestep too small at the bias
-* reference) unless the tolerance is tight.
-.options reltol=1e-4
+* The enable edge stops the transient (timestep too small at the bias reference) unless the
+* tolerance is tight and every node and junction has a path of 1e12 ohm and 1e-10 S.
+.options reltol=1e-4 rshunt=1e12 gmin=1e-10
 .options method=gear
 .tran 2n 8u 0 5n
 

@@ -90,8 +90,11 @@ xrht vbt vss vss rppd w=2u l=62u
 * loop compensation and tail base bypass
 * The helper loop has a gain of several thousand at 1 kHz, which keeps the tail base line low
 * in impedance, so the tails' own base-current 1/f noise stays below their shot noise. Both
-* tails share this line, and its noise is common to the two IF sides.
-xcctr ctr vss cap_cmim w=30u l=30u
+* tails share this line, and its noise is common to the two IF sides. The base line's own pole
+* (the helper's emitter against cbt and the tail bases) sits near 250 MHz, and with a 1.35 pF
+* dominant capacitor the loop rang there for several ns whenever the LO started. 8.4 pF puts its
+* unity gain well below that pole.
+xcctr ctr vss cap_cmim w=75u l=75u
 xcbt vbt vss cap_cmim w=30u l=30u
 
 * quad tails, 4 mA each

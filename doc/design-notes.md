@@ -77,10 +77,58 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   was the bench's ideal 100 uA reference source, which left the reference node with no DC path
   but the reference device itself. Every bench now gives the reference source 1 Mohm of output
   resistance, as a real current source has, and the failing samples converge at once.
-- **Trim session still loses its operating point (open).** In the CI run slow sample 6 failed, and typical sample 3 failed at
-  2.625 V, 125 C and code 31, again with the solver stuck at the bias reference device xq0 and its
-  beta helper. The reference loop itself needs a start-up path or a defined initial state; until
-  then the three trim rows are listed open.
+- **Trim sessions lost their operating point by chance.** A survey of 360 operating points (24
+  samples, five supply and temperature points, three codes) on the drawn core found 15 that failed,
+  spread over ten samples and every condition, 27 C included. The first plain Newton step at some
+  draws hits "temperature limiting function received NaN" in the HBT model, and gmin stepping,
+  source stepping and the transient operating point then start from that state. Which points fail
+  is chaotic: skipping the first iteration changed nothing, and a larger gmin, a lower shunt or
+  more iterations each moved the failures to other points. A ramped power-up with `uic` converged
+  everywhere, but a 1 ps LO window cannot follow it in the same transient at an affordable cost
+  (about three CPU-minutes a measurement, with step marks from a PWL source), and handing its
+  state to a second transient by `.ic` or `.nodeset` failed on this circuit. Each measurement now
+  tries its operating point with the base options and, if that fails, again with a larger junction
+  gmin, a lower shunt and then both. Every point of the survey converged with one of them.
+- **Trim session hung after an ngspice error.** After an error ngspice resets its prompt and
+  prints the end-of-command echo behind it, so the session never saw the echo. The session now
+  accepts the echo with or without the prompt.
+- **Tail bias loop rang for several ns after the LO started.** The helper loop that drives the
+  tails' base line had its second pole (the helper's emitter against cbt and the tail bases) near
+  250 MHz, close to the loop's unity gain with the 1.35 pF dominant capacitor. When the LO started,
+  the step on the quad emitters coupled into the base line and the tails rang, so the quad
+  collectors' common mode moved by 60 mV and the IF offset by up to 1 mV, and at codes far from 32
+  by several mV, for 6 ns and more. The trim's 3 ns runs read those offsets far from settled. The
+  dominant capacitor is now 8.4 pF, the ringing is gone, and the offset settles within a few
+  hundredths of a mV 3.5 ns after the LO starts. The trim runs 5 ns and reads the last 60 LO
+  periods.
+
+## Core layout
+
+- **outp shorted to vcc at an LO filter MIM.** The via stack to the top plate had Metal4 and
+  Metal5 pads, and the Metal5 feed to the bottom plate crossed that pad. The feed now runs 5 um
+  higher.
+- **NBL.a at the pMOS n tap.** The DRC deck derives a buried layer from the NWell (shrunk 1.5 um,
+  grown 0.5 um), which left a sliver beside the ntap1's own buried layer. The NWell is now drawn
+  large enough that the derived layer covers the tap's. A 2 um ntap1 instead left the well untied
+  in LVS.
+- **Latch-up ties (LU.b, LU.d1).** Every nMOS needs a substrate tie within 20 um, and a tie's
+  Activ may reach at most 6 um beyond a contact. Ties sit under the vss tracks of each channel with
+  a contact every 8 um.
+- **Via collision on an HBT.** A via array placed on an npn13G2 emitter hit the fixed cell's own
+  Via1s. Emitters are now reached on the cell's Metal2, away from its vias.
+- **IF bandwidth at 1.21 GHz on the first layout.** The first core was one 873 um column, and its
+  wiring put about 120 fF on each IF collector node (355 ohm), 150 fF on the quad collectors and
+  140 fF on the outputs. if_path on the extraction read 1.21 GHz at the slow corner and 125 C,
+  against 1.67 GHz on the schematic. The core now follows the planned floorplan (mirrored centre
+  column with the followers, loads and sinks in two side columns, 276 x 470 um), which brought
+  those nodes to 75 to 112 fF and the bandwidth to 1.39 GHz.
+- **Shorts between mirrored rows.** A plain row and a flipped row fed one wiring channel, and
+  stubs at the same x overlapped (ifp to ifn), and the degeneration's stubs met the IF pair's base
+  stubs in one channel (outn to tapp). Flipped rows are now offset by half a pitch with their stubs
+  in opposite halves of the cell, and the degeneration has a channel of its own.
+- **Metal1 current density on the sink switches.** 0.4 um drain strips on the 2.5 mA switches
+  exceeded the kit's 1 mA/um for Metal1. They are drawn with 12 fingers (0.44 um strips), which
+  LVS merges into the schematic's single device.
 
 ## Bias, LO buffer and level shifter
 
@@ -126,6 +174,23 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   collectors of the IF tail and follower sinks and of the LNA's 500 uA mirror devices, and hv pMOS
   switches open the collector resistors of the beta helpers. The worst disabled Vce is now
   1.46 V (headroom bench with enable = 0, slow corner, 125 C).
+- **Vce over 1.6 V at the enable edges (open).** The enable_edges bench takes the enable low and
+  high again at 2.625 V with the LO off. The holds act on en and enb at once, while the bias
+  currents take 10 to 100 ns to go or come back, so for 9 to 25 ns the quad (its tails pull the
+  emitters down while its bases fall, and the emitter hold cannot stand against 8 mA), the beta
+  helpers (their collector switches close before any current flows), the LNA mirror devices, the
+  IF and LO sinks and the LNA cascodes reach 1.7 to 2.5 V. The first attempt is the present
+  design (2.50 V worst). Ten more were made with sequenced control lines: asymmetric RC ramps in
+  rhigh and MIM that bring the stages on in order and take them off in reverse, the quad bases
+  held up through the LO buffer's replica instead of the quad emitters, a fixed cascode base near
+  2.1 V with a few-uA LNA trickle, thresholds on ctr and ibif for the helper switches, and
+  make-before-break steering of the reference. The best reached 1.68 to 1.79 V. What remained
+  were the reference diodes under two-Vbe stacks (about 1.75 V at partial current at -40 C,
+  where neither a larger collector resistor nor timing helps) and the tail helper at its
+  threshold, and the operating points of headroom and startup and the edge transients at 125 C
+  became fragile (any weakly driven control node is pulled during gmin stepping). That scheme
+  was not adopted. With the 8.4 pF tail-loop capacitor the tt and fast runs at 125 C stop at the
+  disable edge (timestep too small), so the row gives no value there.
 - **Cascode hold too high when hot.** The first cascode-base hold sat at 1.92 V. At 125 C the
   trickle Vbe of the cascode is only about 0.45 V, so the devices under it still saw 1.65 V. The
   hold is now about 1.7 V, which balances the devices under the cascodes (hot) against the
