@@ -44,7 +44,7 @@ def save(figure, name):
 def if_output():
     data = np.loadtxt(run_folder("conversion") / "if_output.txt")
     time, positive, negative = data[:, 0], data[:, 1], data[:, 3]
-    figure, axis = new_plot("IF output, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm (schematic, tt, 27 C)",
+    figure, axis = new_plot("IF output, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm (extracted core, tt, 27 C)",
                             "time (ns)", "v(ifp) - v(ifn) (mV)")
     axis.plot(time * 1e9, (positive - negative) * 1e3, linewidth=0.8)
     save(figure, "if_output.png")
@@ -56,7 +56,7 @@ def compression():
     if len(points) < 3:
         sys.exit("plots: the p1db run printed too few points")
     power, gain = np.array(points).T
-    figure, axis = new_plot("Compression at 61 GHz (schematic, tt, 27 C)", "RF input power (dBm)", "conversion gain (dB)")
+    figure, axis = new_plot("Compression at 61 GHz (extracted core, tt, 27 C)", "RF input power (dBm)", "conversion gain (dB)")
     axis.plot(power, gain, marker="o")
     axis.axhline(gain[0] - 1, linestyle="--", linewidth=0.8, color="grey")
     save(figure, "compression.png")
@@ -64,7 +64,7 @@ def compression():
 
 def input_match():
     data = np.loadtxt(run_folder("lna_sp") / "s11.txt")
-    figure, axis = new_plot("LNA input match with the mixer as load (schematic, tt, 27 C)", "frequency (GHz)", "S11 (dB)")
+    figure, axis = new_plot("LNA input match, loaded by the balun and the extracted core (tt, 27 C)", "frequency (GHz)", "S11 (dB)")
     axis.plot(data[:, 0] / 1e9, data[:, 1])
     axis.axvspan(59, 63, color="grey", alpha=0.2)
     axis.axhline(-10, linestyle="--", linewidth=0.8, color="grey")

@@ -20,38 +20,43 @@ the output offset once on the production tester.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), the worst over the corners, temperatures
-and samples that its row runs. Rows marked CI come from the run of `make test` on a clean clone
-(`signoff run signoff/howler_rx.toml`); the others come from single-bench runs (`signoff sim
-signoff/howler_rx.toml BENCH --corner tt|slow|fast`) on the same circuit, and CI repeats each of
-them. Stretch rows gate nothing. Open rows, and the parts not built yet, are in signoff/pending.
+The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS.
+Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
+as schematics. The figures below are the worst over the corners, temperatures and samples that each
+row runs, from the run of `.ci/run` on a clean clone at commit 88ea4cc, which ran `signoff run`
+on both configurations. Stretch rows gate nothing. Open rows, and the parts not built yet, are in
+signoff/pending.
 
-| Row | Limit | Worst | Where | Run |
+| Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 22.5 dB | slow, 125 C | CI |
-| Conversion gain of the whole macro with its logic | at least 15 dB | 26.05 dB (conversion bench 26.01 dB) | tt | CI |
-| Power | at most 125 mW | 107.3 mW | tt | CI |
-| LNA S11, 59 to 63 GHz | at most -10 dB | -14.3 dB | fast, -40 C | CI |
-| LNA and balun stability mu, 1 to 150 GHz | at least 1 | 1.096 | fast, -40 C | CI |
-| LNA noise figure at 61 GHz | at most 8 dB | 6.79 dB | slow, 125 C | CI |
-| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.2 nV/rtHz | slow, 125 C | CI |
-| IF bandwidth | at least 1 GHz | 1.67 GHz | slow, 125 C | CI |
-| Offset after trim, 27 C, 2.5 V | at most 4 mV | 1.38 mV in 22 samples; 2 samples did not converge (open) | tt, slow, fast | CI |
-| Trim range beyond the untrimmed offset | at least 25% | 553% in 22 samples (open) | tt, slow, fast | CI |
-| Offset drift with the code held | at most 15 mV | 6.51 mV in 22 samples (open) | slow | CI |
-| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.374 V | fast | CI |
-| Vce at 2.625 V, enabled | at most 1.6 V | 1.551 V | fast, 125 C | CI |
-| Vce at 2.625 V, disabled | at most 1.6 V | 2.59 V (open) | fast, 125 C | CI |
-| Bias start-up | at most 2 us | 0.050 us | fast | CI |
-| Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | CI |
-| Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | CI |
+| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 21.46 dB | slow, 125 C | extracted core |
+| Conversion gain of the whole macro with its logic | at least 15 dB | 25.44 dB (conversion bench 25.44 dB) | tt | extracted core |
+| Power | at most 125 mW | 107.5 mW | tt | extracted core |
+| LNA S11, 59 to 63 GHz | at most -10 dB | -14.3 dB | fast, -40 C | schematic |
+| LNA and balun stability mu, 1 to 150 GHz, with the real tails | at least 1 | 1.027 | fast, -40 C | schematic |
+| LNA noise figure at 61 GHz | at most 8 dB | 7.28 dB | slow, 125 C | schematic |
+| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.57 nV/rtHz | slow, 125 C | extracted core |
+| IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.57 nV/rtHz | slow, 125 C | extracted core |
+| IF bandwidth | at least 1 GHz | 1.39 GHz | slow, 125 C | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.26 mV | slow, sample 4 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 240% | slow, sample 1 | extracted core |
+| Offset drift with the code held | at most 15 mV | 10.54 mV | slow, sample 1 | extracted core |
+| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.381 V | fast | extracted core |
+| Vce at 2.625 V, enabled | at most 1.6 V | 1.527 V | fast, 125 C | extracted core |
+| Vce at 2.625 V, disabled | at most 1.6 V | 1.464 V | slow, 125 C | extracted core |
+| Vce through both enable edges, 2.625 V (open) | at most 1.6 V | 2.50 to 2.52 V at -40 C and at slow, 125 C; no value at tt and fast, 125 C | | extracted core |
+| Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.20 us | fast | extracted core |
+| Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |
+| Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | |
+| Core DRC errors, LVS | 0, match | 0, match (276 x 470 um) | | drawn core |
 | Model against transistors | at most 1 dB | not built (open) | | |
-| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.33 dB | tt | CI |
-| Input P1dB (stretch) | at least -35 dBm | measured by CI only | tt | |
+| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.70 dB | tt | extracted core |
+| Input P1dB (stretch) | at least -35 dBm | -17.6 dBm | tt, 27 C | extracted core |
 
-The system bench, the whole macro with howler_ctrl in co-simulation over 5.6 us, took 14 minutes of
-wall time in the CI run, beside the other benches. A whole CI run takes about 50 minutes of wall time on 8 cores, most of
-it in the 24 trim sessions.
+The disabled channel draws 1.20 to 1.35 mA from vcc, and its IF pins sit at 1.81 to 2.00 V, about 200 uA into each 10 kohm load (enable_edges bench,
+2.625 V). Crossed corners (slow with the high supply, fast with the low supply, passives against
+transistors) were run once outside CI, and nothing failed there: doc/crossed-corners.md has the
+figures and the commands.
 
 ## Set-up
 
@@ -63,23 +68,55 @@ Two commands, from a clone of this repository on a machine with the tools listed
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
 The project needs ngspice (with the XSPICE d_cosim model and Icarus' ivlng library), Icarus Verilog,
+KLayout with its Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3), Magic and netgen,
 Python 3 with NumPy and pytest (`make test` installs the last two with pip where they are missing),
-the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose
-last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-list of open items, signoff/pending, which CI prints. CI (.ci/run) installs what it uses and then
-runs `make test`.
+the IHP SG13G2 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, and `signoff`, the
+project's sign-off command. `make test` builds the core's GDS from its script before the sign-off.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the list of open items, signoff/pending, which CI prints. CI (.ci/run) installs
+what it uses and then runs `make test`; signoff/howler_core.toml ends in `SIGNOFF PASS` and
+signoff/howler_rx.toml in `SIGNOFF OPEN`.
+
+## Run time
+
+CPU time of one run of each bench on this machine (one ngspice thread a run), and how many runs
+one CI run makes. The times come from single-bench runs on the extracted core while designing,
+except the trim's, which each session prints (the CI run's range is given). One CI run adds up to
+about 210 CPU-minutes, most of it in the 24 trim sessions, and `make test` took 1908 s of wall time
+on 8 cores in the run above.
+
+| Bench | CPU a run | Runs in CI | What a run covers |
+|---|---|---|---|
+| conversion | 91 s | 9 | one corner and temperature, 5 ns at 0.5 ps |
+| system | 350 s | 1 | 5.6 us of the macro with howler_ctrl co-simulated |
+| headroom | 80 s | 15 | one supply, temperature and enable state |
+| startup | 22 s | 3 | 8 us with one enable edge |
+| enable_edges | 33 s | 6 | 8 us with two enable edges |
+| lna_sp | 17 s | 18 | three temperatures at one corner is 50 s; 9 runs more for the LNA fault |
+| lna_noise | 9 s | 9 | |
+| if_path | 32 s | 9 | |
+| trim | 324 to 392 s | 24 | one session, seven 5 ns LO runs |
+| p1db | 430 s | 1 | five input powers |
+| rx_noise | 138 s | 1 | |
+| logic | under 1 s | 2 | one more for the enable fault |
+| flow | 33 s | 1 | with two cores |
+| core_noise | 44 s | 9 | howler_core configuration |
+| core DRC, LVS, extraction | 9 s | 2 | one more for the layout fault |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; howler_rx.sp is the top level, howler_controls.sp its 1.2 V to 2.5 V control path |
-| benches/ | plain ngspice benches, their post-processing scripts, and pins.sp, the supplies and control pins they share |
+| layout/ | the core's layout script and the script that draws doc/core_layout.png |
+| benches/ | plain ngspice benches, their post-processing scripts, pins.sp (the supplies and control pins they share), and crossed_corners.toml, the crossed corners run outside CI |
 | rtl/, tb/ | howler_ctrl and its self-checking testbench; the co-simulation wrapper with its clock |
+| flow/ | the OpenROAD flow of howler_ctrl and the reader of its reports |
 | trim/ | the production trim package (howler_trim) |
-| signoff/ | the configuration, the copy of the locked limits, the open items |
-| doc/ | datasheet, design review table, design notes |
-| tests/ | unit tests of the project's measurement code, with their inputs in tests/cases/ |
+| signoff/ | the two configurations, the copies of the locked limits, the open items |
+| doc/ | datasheet, design review table, design notes, crossed corners, plots |
+| tests/ | unit tests of the project's measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
-The datasheet is doc/datasheet.md. doc/design_review.rst holds the review of the plan and the runs that
-cover each finding, and doc/design-notes.md the failures met while designing, with their causes and fixes.
+The datasheet is doc/datasheet.md. doc/design_review.rst holds the review of the plan and of the
+first circuit, with the runs that cover each finding, and doc/design-notes.md the failures met
+while designing, with their causes and fixes.

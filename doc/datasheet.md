@@ -9,8 +9,10 @@ degenerated bipolar IF amplifier with emitter-follower outputs, DC-coupled to th
 is trimmed once on the tester by a 6-bit current DAC that steers unit currents between the emitters of
 the IF pair, so the correction passes through the same gain as an input offset.
 
-All figures below come from the schematic (no block is drawn yet) and name the run that made them.
-The whole-run figures are from `signoff run signoff/howler_rx.toml` (CI), the others from
+The core (quad, IF amplifier and trim DAC) is drawn, and every figure of a row that holds the core
+comes from its extraction (capacitance only) with the other blocks as schematics. The figures name
+the run that made them: CI is the run of `.ci/run` on a clean clone at commit 88ea4cc, which ran
+`signoff run` on signoff/howler_core.toml and signoff/howler_rx.toml, and single-bench runs are
 `signoff sim signoff/howler_rx.toml BENCH` as named.
 
 ## Operation
@@ -37,6 +39,15 @@ the offset, and verifies it.
 | ready | output | 1.2 V CMOS | high once the channel has settled after en |
 | ifp, ifn | output | DC-coupled, about vcc - 1.3 V | IF from DC to 1 GHz into 2 pF and 10 kohm per side |
 
+While en is low every bias branch runs at a trickle of about 0.1%, so no HBT sits at zero
+current. Holds keep every HBT stack under 1.6 V Vce in that state: a divider on enb holds the quad
+emitters and the LO follower emitters near half of vcc, the bias block pulls the cascode bases and
+the LO termination down, switches gated by en open the collectors of the IF sinks and of the LNA's
+mirror devices, and the beta helpers' collector resistors are switched off. Disabled at 2.625 V the
+channel draws 1.20 to 1.35 mA from vcc, and the IF pins sit at 1.81 to 2.00 V, which drives about
+200 uA into each 10 kohm load (enable_edges bench, tt, slow and fast, CI). Through the enable edges
+themselves some devices still reach 2.5 V for 9 to 25 ns (see Known limitations).
+
 In the netlist the macro is split in two: howler_rx (spice/howler_rx.sp) holds every analog block
 and takes the code and the bias enable at 1.2 V through kit buffers and level shifters, and
 howler_ctrl (rtl/howler_ctrl.sv) drives those pins.
@@ -48,44 +59,65 @@ howler_ctrl (rtl/howler_ctrl.sv) drives those pins.
 | lna | two npn13G2 cascodes (Nx=8 at 4 mA, Nx=10 at 5 mA) with inductive emitter degeneration, 140 pH base coil, tuned interstage with a loaded Q near 1.2, cascode bases 0.45 V below vcc | 11.5 mA |
 | balun | stacked transformer as coupled coils (200 pH primary, 2 x 70 pH secondary, k = 0.75, Q = 12), secondary split by a 1.35 pF MIM | |
 | lo_buffer | 100 ohm termination, 1 pF MIM input coupling, two 6 mA emitter followers with degenerated sinks, 216 fF MIM to the quad bases, replica bias that holds the tail nodes near 0.5 V | 13.6 mA |
-| mixer | quad of 4 x 4 npn13G2 units, split rppd load (70 ohm shared, 40 ohm a side, collectors 0.72 V below vcc), 150 fF LO filter a side | 8 mA from the tails |
-| if_amp | differential pair of 8 npn13G2 units a side, 50 ohm rppd degeneration, 355 ohm rppd loads, emitter followers with degenerated sinks, about 13 dB | 2.5 + 2 x 2.5 mA |
-| trim_dac | 63 sg13_hv nMOS unit sinks of 6 uA, each its own instance, plus one fixed unit, hv steering pairs on the IF pair emitters | 0.39 mA |
-| bias | beta-helped reference, hv steering of the enable with a 0.1% trickle, hv pMOS sourced branches, hv nMOS sunk branches, the two 4 mA quad tails, a separate degenerated branch for the DAC reference | 1.2 mA |
+| mixer (drawn) | quad of 4 x 4 npn13G2 units in interleaved common-centroid pairs, split rppd load (70 ohm shared, 40 ohm a side, collectors 0.72 V below vcc), 150 fF LO filter a side | 8 mA from the tails |
+| if_amp (drawn) | differential pair of 8 npn13G2 units a side, 50 ohm rppd degeneration, 355 ohm rppd loads, emitter followers of 16 units a side, sinks of 25 units each, hv switches that open the sinks while disabled, about 13 dB | 2.5 + 2 x 2.5 mA |
+| trim_dac (drawn) | 63 sg13_hv nMOS unit sinks of 6 uA, each its own instance, plus one fixed unit, hv steering pairs on the IF pair emitters | 0.39 mA |
+| bias | beta-helped reference, hv steering of the enable with a 0.1% trickle, hv pMOS sourced branches, hv nMOS sunk branches, the two 4 mA quad tails, a separate degenerated branch for the DAC reference, switched levels for the cascode bases and the LO termination while disabled | 1.2 mA |
 | level_shift | lv inverter, hv cross-coupled pair with weak keepers, hv output inverters (seven copies) | |
 | howler_ctrl | enable synchroniser cleared by en, code register, 256-cycle settling count, in sg13g2 standard cells at 1.2 V | |
 
 ## Characteristics
 
-Worst figure over the corners, temperatures and samples of each row. CI marks the run of
-`make test` on a clean clone; single bench marks `signoff sim` runs of that bench on the same circuit.
+Worst figure over the corners, temperatures and samples of each row, from the CI run named above.
+The Netlist column says whether the row's run held the extracted core; the LNA rows run the LNA
+and balun as schematics, loaded by the extracted core.
 
-| Row | Limit | Worst | Where | Run |
+| Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 22.5 dB | slow, 125 C | CI |
-| Conversion gain of the whole macro with its logic | at least 15 dB | 26.05 dB (conversion bench 26.01 dB) | tt | CI |
-| Power | at most 125 mW | 107.3 mW | tt | CI |
-| LNA S11, 59 to 63 GHz | at most -10 dB | -14.3 dB | fast, -40 C | CI |
-| LNA and balun stability mu, 1 to 150 GHz | at least 1 | 1.096 | fast, -40 C | CI |
-| LNA noise figure at 61 GHz | at most 8 dB | 6.79 dB | slow, 125 C | CI |
-| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.2 nV/rtHz | slow, 125 C | CI |
-| IF bandwidth | at least 1 GHz | 1.67 GHz | slow, 125 C | CI |
-| Offset after trim, 27 C, 2.5 V | at most 4 mV | 1.38 mV in 22 samples; 2 samples did not converge (open) | tt, slow, fast | CI |
-| Trim range beyond the untrimmed offset | at least 25% | 553% in 22 samples (open) | tt, slow, fast | CI |
-| Offset drift with the code held | at most 15 mV | 6.51 mV in 22 samples (open) | slow | CI |
-| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.374 V | fast | CI |
-| Vce at 2.625 V, enabled | at most 1.6 V | 1.551 V | fast, 125 C | CI |
-| Vce at 2.625 V, disabled | at most 1.6 V | 2.59 V (open) | fast, 125 C | CI |
-| Bias start-up | at most 2 us | 0.050 us | fast | CI |
-| Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | CI |
-| Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | CI |
+| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 21.46 dB | slow, 125 C | extracted core |
+| Conversion gain of the whole macro with its logic | at least 15 dB | 25.44 dB (conversion bench 25.44 dB) | tt | extracted core |
+| Power | at most 125 mW | 107.5 mW | tt | extracted core |
+| LNA S11, 59 to 63 GHz | at most -10 dB | -14.3 dB | fast, -40 C | schematic |
+| LNA and balun stability mu, 1 to 150 GHz, with the real tails | at least 1 | 1.027 | fast, -40 C | schematic |
+| LNA noise figure at 61 GHz | at most 8 dB | 7.28 dB | slow, 125 C | schematic |
+| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.57 nV/rtHz | slow, 125 C | extracted core |
+| IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.57 nV/rtHz | slow, 125 C | extracted core |
+| IF bandwidth | at least 1 GHz | 1.39 GHz | slow, 125 C | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.26 mV | slow, sample 4 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 240% | slow, sample 1 | extracted core |
+| Offset drift with the code held | at most 15 mV | 10.54 mV | slow, sample 1 | extracted core |
+| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.381 V | fast | extracted core |
+| Vce at 2.625 V, enabled | at most 1.6 V | 1.527 V | fast, 125 C | extracted core |
+| Vce at 2.625 V, disabled | at most 1.6 V | 1.464 V | slow, 125 C | extracted core |
+| Vce through both enable edges, 2.625 V (open) | at most 1.6 V | 2.50 to 2.52 V at -40 C and at slow, 125 C; no value at tt and fast, 125 C | | extracted core |
+| Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.20 us | fast | extracted core |
+| Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |
+| Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | |
+| Core DRC errors, LVS | 0, match | 0, match (276 x 470 um) | | drawn core |
 | Model against transistors | at most 1 dB | not built (open) | | |
-| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.33 dB | tt | CI |
-| Input P1dB (stretch) | at least -35 dBm | measured by CI only | tt | |
+| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.70 dB | tt | extracted core |
+| Input P1dB (stretch) | at least -35 dBm | -17.6 dBm | tt, 27 C | extracted core |
 
 The noise figure is a cascade estimate: ngspice has no periodic noise analysis, so the IF path is
 run in .noise with the LO held at a peak, and its noise is counted unchopped. The IF input noise is
 estimated the same way, as the worst of trim codes 0, 32 and 63.
+
+## Noise budget at 1 kHz
+
+The IF input noise is set at the slow corner and 125 C, where the HBT current gain is lowest. The
+.noise runs of if_path and core_noise give 16.57 nV/rtHz there on the extracted core (CI), with the
+real tails and bias in the loop. They hold the LO at one peak, so they miss one term: the quad's
+base-current 1/f noise at the LO port (through the LO buffer's 560 ohm base feeds), which switching
+turns into IF noise through the mismatch of the two tails. We carry it as an estimate, not a
+simulation: about 3 nV/rtHz at one sigma of tail mismatch and 9 nV/rtHz at three sigma at the slow
+corner and 125 C. Added in power it gives 16.8 and 18.9 nV/rtHz, both under the 20 nV/rtHz limit.
+
+| Term | nV/rtHz at 1 kHz | Source |
+|---|---|---|
+| IF path with the LO at its peak, worst code | 16.57 | if_path and core_noise, .noise, slow, 125 C (CI) |
+| LO-port 1/f through tail mismatch, one sigma | 3 | estimate |
+| LO-port 1/f through tail mismatch, three sigma | 9 | estimate |
+| Total at three sigma | 18.9 | sum in power |
 
 ## Curves
 
@@ -93,17 +125,30 @@ estimated the same way, as the worst of trim codes 0, 32 and 63.
 
 ![LNA input match at tt](input_match.png)
 
+![Compression at tt](compression.png)
+
 The plots are made by doc/plots.py (`make plots`, or `python3 doc/plots.py build/signoff/howler_rx`
-after a whole run) from the benches at tt and 27 C, here from the CI run. The compression curve
-comes with the next whole run.
+after a whole run) from the benches at tt and 27 C, here from the CI run at commit 88ea4cc.
+
+## Core layout
+
+![Core layout](core_layout.png)
+
+The core is 276 x 470 um. The quad sits under the RF and LO ports at the top edge with the LO filter
+MIMs beside it, the mixer loads, the IF pair, its degeneration and the DAC follow down the axis,
+and the followers, IF loads and sinks fill two mirrored side columns. Every matched array is
+centred on the axis, with both sides' units on both halves. `make gds` builds it from
+layout/howler_core.py and `make layout-plot` draws the picture.
 
 ## Known limitations
 
-- No block is drawn yet. Every figure is from the schematic with estimated wire loads, and the rows
-  that the specification holds on the extracted core are judged on its schematic.
-- With the channel disabled at 2.625 V the quad sees about 2.6 V Vce, and other HBT stacks about
-  2.1 V, above the 1.6 V limit. Clamps that hold the stacks while disabled are not built yet.
+- The enable edges are not yet safe. The holds act on en and enb at once, while the bias currents
+  take 10 to 100 ns, so the quad, the beta helpers, the LNA mirror devices and some sinks reach
+  about 2.5 V Vce for 9 to 25 ns at each edge (enable_edges bench, 2.50 to 2.52 V, CI), and at
+  tt and fast, 125 C the transient stops at the disable edge. The settled disabled state is within
+  the limit (1.46 V). See doc/design-notes.md for the attempts so far.
 - The baseband model, and with it the 1 s Doppler record and its SNR, is not built yet. The trim
   picks its code from the measured offset and DAC step instead of a search on the model.
-- The whole receiver's operating point does not converge for 2 of 24 trim sessions, stuck at the
-  bias reference device, so the three trim rows are open. See doc/design-notes.md.
+- The whole receiver's operating point fails a plain Newton start for a few percent of mismatch
+  draws and conditions. The trim tries such a point again with other convergence options, and
+  every one of the 24 sessions converged in CI.
