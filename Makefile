@@ -22,7 +22,7 @@ build/rtl/howler_ctrl_cosim.vvp: tb/howler_ctrl_cosim.sv rtl/howler_ctrl.sv
 	iverilog -g2012 -s howler_ctrl_cosim -o $@ $^
 
 # the whole receiver at typical: conversion gain and power
-run: rtl
+run: rtl gds
 	$(SIGNOFF) sim signoff/howler_rx.toml conversion --corner tt
 
 unit: deps
@@ -49,7 +49,7 @@ flow:
 	bash flow/run.sh
 
 # datasheet plots at tt, from fresh runs of their benches
-plots: rtl
+plots: rtl gds
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(SIGNOFF) sim signoff/howler_rx.toml conversion lna_sp p1db --corner tt --at temp=27
 	$(PYTHON) doc/plots.py
