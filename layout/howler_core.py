@@ -43,8 +43,8 @@ def wide(milliamps, metal="m2", least=0.5):
 
 
 # branch currents, mA
-QUAD = 8.0          # each emitter node, eight 1 mA units
-MIXER = 2 * QUAD    # through the shared load RC
+QUAD = 8.0          # both tails, 4 mA on each emitter node
+MIXER = 2 * QUAD    # vcc feed of the mixer loads, sized with a factor of two in hand
 IF_LOAD = 1.45      # each IF load and pair side
 FOLLOWER = 2.5      # each follower and its sink, also the tail
 
