@@ -190,7 +190,9 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   threshold, and the operating points of headroom and startup and the edge transients at 125 C
   became fragile (any weakly driven control node is pulled during gmin stepping). That scheme
   was not adopted. With the 8.4 pF tail-loop capacitor the tt and fast runs at 125 C stop at the
-  disable edge (timestep too small), so the row gives no value there.
+  disable edge (timestep too small), so the row gives no value there. A junction gmin of 1e-9 S, with
+  or without a 1e9 ohm shunt, carried the tt run through but not the fast one, so the deck keeps
+  its options.
 - **Cascode hold too high when hot.** The first cascode-base hold sat at 1.92 V. At 125 C the
   trickle Vbe of the cascode is only about 0.45 V, so the devices under it still saw 1.65 V. The
   hold is now about 1.7 V, which balances the devices under the cascodes (hot) against the
