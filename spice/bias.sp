@@ -73,15 +73,15 @@ xmterm iterm ns vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=20
 * cascodes and the LO followers would see 2.1 V. enb sinks about 125 uA from icas through the
 * LNA's 7.2 kohm, which holds the cascode bases near 1.7 V at 2.625 V, and about 320 uA from
 * iterm through the LO buffer's 3.5 kohm, which leaves the LO followers off.
-xrcasd icas icasd vss rppd w=0.5u l=25.7u
-xmcasd icasd enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrtermd iterm itermd vss rppd w=1u l=18u
-xmtermd itermd enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrcasd icas icasd vss rppd w=0.5u l=25.7u   ; 13.4 kohm against the LNA's 7.2 kohm
+xmcasd icasd enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; under 1 kohm on, small beside xrcasd
+xrtermd iterm itermd vss rppd w=1u l=18u   ; 4.7 kohm against the LO buffer's 3.5 kohm
+xmtermd itermd enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; under 0.5 kohm on
 
 * tail reference, 100 uA at the tail density of 100 uA per Nx
 xrctr ctr ctrc vss rppd w=1u l=11.3u
 xqtr ctrc vbt vss vss npn13G2 Nx=1
-xmsht hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsht hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full Vsg, a few mV at the helper's current
 xrcht hsup cht vss rppd w=1u l=19u
 xqht cht ctr vbt vss npn13G2 Nx=2
 * helper pulldown, about 100 uA, well above the tails' base current at low beta

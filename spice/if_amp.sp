@@ -71,7 +71,7 @@ XFN15 vcc coln ifn vss npn13G2 Nx=1
 XRC ibif cref vss rppd w=5.2u l=60u
 XQR cref bias eref vss npn13G2 Nx=1
 XRR eref vss vss rppd w=12.5u l=24u
-XMPH hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPH hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full Vsg, a few mV at the helper's 60 uA
 XRHC hsup chelp vss rppd w=3.2u l=123u
 XQH chelp ibif bias vss npn13G2 Nx=1
 XRH bias vss vss rppd w=2u l=169u
@@ -161,9 +161,10 @@ XRSN esn vss vss rppd w=62.4u l=4.5u
 * disable switches
 * With every branch at its trickle the pair emitters and the outputs float up to a Vbe
 * below vcc, which would leave 2 V across the sinks. These switches open the sinks' collectors
-* instead. 30 mV at 2.5 mA and the slow corner, -40 C.
-XMHT tail en tsink vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u
-XMHP ifp en fsp vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u
-XMHN ifn en fsn vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u
+* instead. At 2.5 mA, the slow corner, -40 C and 2.375 V they drop about 90 mV (tail) and
+* 140 mV (followers), which the sinks' Vce margin takes.
+XMHT tail en tsink vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u ; wide for the drop, at a common-mode node
+XMHP ifp en fsp vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u ; its drain adds about 60 fF to the 2 pF load
+XMHN ifn en fsn vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u ; as XMHP
 
 .ends if_amp

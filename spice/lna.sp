@@ -40,7 +40,7 @@ Xrhc1 hs1 hc1 vss rppd w=0.5u l=28u        ; 14 kohm, holds xqh1 Vce under 1.6 V
 Xrh1 ga1 vss vss rppd w=0.5u l=40u         ; helper pulldown, 40 uA
 XQb1 qb1 ga1 vss vss npn13G2 Nx=5          ; 500 uA
 Xrbx1 pd1 qs1 vss rppd w=1u l=2u           ; 600 ohm, holds xqb1 Vce under 1.6 V
-XMq1 qs1 en qb1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; opens xqb1 while disabled, 60 mV at 500 uA
+XMq1 qs1 en qb1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; opens xqb1 while disabled, about 145 mV at 500 uA
 XMp1 pd1 pd1 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XMp2 nc1 pd1 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XQc1 nc1 gc1 ec1 vss npn13G2 Nx=1          ; 500 uA, same density as xq1
@@ -58,7 +58,7 @@ Xrhc2 hs2 hc2 vss rppd w=0.5u l=28u
 Xrh2 ga2 vss vss rppd w=0.5u l=40u
 XQb2 qb2 ga2 vss vss npn13G2 Nx=5
 Xrbx2 pd2 qs2 vss rppd w=1u l=2u
-XMq2 qs2 en qb2 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; opens xqb2 while disabled, 60 mV at 500 uA
+XMq2 qs2 en qb2 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; opens xqb2 while disabled, about 145 mV at 500 uA
 XMp3 pd2 pd2 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XMp4 nc2 pd2 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XQc2 nc2 gc2 ec2 vss npn13G2 Nx=1          ; 500 uA, same density as xq3

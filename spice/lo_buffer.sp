@@ -37,7 +37,7 @@ xmprep2 vq prep vcc vcc sg13_hv_pmos w=400u l=2u ng=10 as=136e-12 ad=136e-12 ps=
 xrcsr sref csr vss rppd w=1u l=5.5u
 xqsr csr vsb esr vss npn13G2 Nx=1
 xresr esr vss vss rppd w=2u l=8.6u
-xmsh hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsh hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full Vsg, a few mV at the helper's current
 xrcsh hsup csh vss rppd w=1u l=11.3u
 xqsh csh sref vsb vss npn13G2 Nx=4
 xrsh vsb vss vss rppd w=0.5u l=100u
@@ -53,10 +53,10 @@ xresn esn vss vss rppd w=10u l=1.58u
 * The bias block pulls the termination level down to about 1.5 V, so the followers are off,
 * and a divider on enb holds both emitter nodes near half of vcc. Without it the sinks see
 * 2.2 V. The helper's collector opens while disabled for the same reason.
-xrfh1 enb fhold vss rppd w=0.5u l=42u
-xrfh2 fhold vss vss rppd w=0.5u l=50u
-xmfhp fp enb fhold vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xmfhn fn enb fhold vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xrfh1 enb fhold vss rppd w=0.5u l=42u   ; 22 kohm, with xrfh2 about 0.55 of enb
+xrfh2 fhold vss vss rppd w=0.5u l=50u   ; 26 kohm
+xmfhp fp enb fhold vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; minimum size on the 60 GHz follower output
+xmfhn fn enb fhold vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; as xmfhp
 
 * coupling to the quad bases, 216 fF
 * Sized against the 75 fF quad base node for 0.18 to 0.19 V peak a side.

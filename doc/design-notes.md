@@ -146,6 +146,12 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   level about 0.26 V below vcc at tt instead of the planned 0.35 V.
 - **LO too large at the quad bases.** A 600 fF coupling MIM gave 0.21 V peak. 216 fF gives 0.17 to
   0.18 V.
+- **Start-up read as 0.05 us, then as 5 us.** At code 32 the DAC's differential current is zero,
+  so the bench missed the DAC gate line, which takes about 1 us. It now runs at code 0 and also
+  times the IF output. The disabled holds then made the cascode and termination branches carry
+  more current disabled (about 110 and 290 uA) than enabled (about 52 uA), and the old rule (a
+  disabled current under 1% of the final one) read them as never stepping. A branch now counts as
+  never stepped only when it moves by less than 1%.
 - **Start-up read as 5 us.** Trapezoidal integration rang step by step on the DAC reference and read
   as a 2.5% error at the slow corner. The startup bench uses gear integration.
 - **Operating point failed at 125 C.** The cross-coupled level-shifter latches had no defined state,
@@ -197,6 +203,14 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   trickle Vbe of the cascode is only about 0.45 V, so the devices under it still saw 1.65 V. The
   hold is now about 1.7 V, which balances the devices under the cascodes (hot) against the
   cascodes themselves (cold), and no LNA device sees more than 1.46 V.
+
+- **Convergence options set for every bench.** With reltol 1e-4, rshunt and gmin set for the whole
+  configuration, every run paid the tight tolerance. Without any of them the operating point
+  failed at the fast corner and 125 C in conversion, if_path and headroom, and the enable edge
+  stopped the start-up and enable-edge transients. Each deck now sets only what it needs: rshunt
+  and gmin for the operating points, reltol 1e-4 where a transient crosses an enable edge.
+- **Compression sweep 0.4 dB low.** With 2 ps steps and the default tolerance the gain at -50 dBm
+  read 24.4 dB against 24.8 dB from the conversion bench. The sweep keeps reltol 1e-4.
 
 ## Control logic flow
 
