@@ -23,7 +23,8 @@ the output offset once on the production tester.
 The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS.
 Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
 as schematics. The figures below are the worst over the corners, temperatures and samples that each
-row runs, from the run of `.ci/run` on a clean clone at commit 88ea4cc, which ran `signoff run`
+row runs, from the runs of `.ci/run` on clean clones at commits 88ea4cc and 76d0100 (the later
+one changed only comments and documents, and both gave the same figures), which ran `signoff run`
 on both configurations. Stretch rows gate nothing. Open rows, and the parts not built yet, are in
 signoff/pending.
 
@@ -82,8 +83,8 @@ signoff/howler_rx.toml in `SIGNOFF OPEN`.
 CPU time of one run of each bench on this machine (one ngspice thread a run), and how many runs
 one CI run makes. The times come from single-bench runs on the extracted core while designing,
 except the trim's, which each session prints (the CI run's range is given). One CI run adds up to
-about 210 CPU-minutes, most of it in the 24 trim sessions, and `make test` took 1908 s of wall time
-on 8 cores in the run above.
+about 210 CPU-minutes, most of it in the 24 trim sessions, and `make test` took 1908 s and 2310 s of wall time
+on 8 cores in the two runs above.
 
 | Bench | CPU a run | Runs in CI | What a run covers |
 |---|---|---|---|
