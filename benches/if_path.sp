@@ -24,11 +24,11 @@ rcode2 code2_src code2 100
 rcode1 code1_src code1 100
 rcode0 code0_src code0 100
 xcontrols vddd vcc 0 bias_en code5 code4 code3 code2 code1 code0 en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_controls
-xbias vcc 0 iref en enb cta ctb ib1 ib2 icas iblo ibrep iterm ibif ibdac bias
+xbias vcc 0 iref en enb cta ctb ib1 ib2 iblo iterm ibif ibdac hrail vcasc bias
 
 * RF front end, input terminated
 rrf rfin 0 50
-xlna vcc 0 rfin lna_out ib1 ib2 icas en enb lna
+xlna vcc 0 rfin lna_out ib1 ib2 hrail vcasc lna
 xbalun lna_out vcc emp emn cta ctb balun
 * balun secondary route, estimate
 cwep emp 0 4f
@@ -39,13 +39,13 @@ cwen emn 0 4f
 * the buffer's own bias resistors and the base common mode stays the buffer's.
 rlop lop 0 50
 rlon lon 0 50
-xlo vcc 0 lop lon lobp lobn iblo ibrep iterm enb lo_buffer
+xlo vcc 0 lop lon lobp lobn iblo iterm qmid lo_buffer
 vpeak lobp lobn dc {2*lo_peak}
 
 * IF test current into the quad emitters
 iin emp emn dc 0 ac 1m
 
-xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac vcasc hrail qmid d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
 
 * next stage
 clp ifp 0 2p

@@ -10,9 +10,9 @@ lna_sp: LNA input match with the mixer as load, and stability of LNA and balun a
 Xcontrols vddd vcc 0 bias_en code5 code4 code3 code2 code1 code0 en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_controls
 
 * loaded receiver, port 1
-Xbias vcc 0 iref_pin en enb cta ctb ib1 ib2 icas iblo ibrep iterm ibif ibdac bias
+Xbias vcc 0 iref_pin en enb cta ctb ib1 ib2 iblo iterm ibif ibdac hrail vcasc bias
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-Xlna vcc 0 rfin out ib1 ib2 icas en enb lna
+Xlna vcc 0 rfin out ib1 ib2 hrail vcasc lna
 Xbalun out vcc s1 s2 cta ctb balun
 Vemp s1 emp 0
 Vemn s2 emn 0
@@ -23,12 +23,12 @@ Cwen emn 0 4f
 * LO pins terminated, no LO
 Rlop lop 0 50
 Rlon lon 0 50
-Xlo vcc 0 lop lon lobp lobn iblo ibrep iterm enb lo_buffer
+Xlo vcc 0 lop lon lobp lobn iblo iterm qmid lo_buffer
 Rholdp vcc lobp 2k
 Rholdn lobn 0 2.4k
 
 * core at mid-scale code 32, IF load
-Xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+Xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac vcasc hrail qmid d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
 Rlp ifp 0 10k
 Rln ifn 0 10k
 Clp ifp 0 2p
@@ -39,9 +39,9 @@ Cln ifn 0 2p
 Ireft vcc ireft 100u
 Rireft vcc ireft 1meg
 Creft ireft 0 1p
-Xbiast vcc 0 ireft en enb ctat ctbt ib1t ib2t icast iblot ibrept itermt ibift ibdact bias
+Xbiast vcc 0 ireft en enb ctat ctbt ib1t ib2t iblot itermt ibift ibdact hrailt vcasct bias
 V2 rfint 0 dc 0 ac 1 portnum 2 z0 50
-Xlnat vcc 0 rfint outt ib1t ib2t icast en enb lna
+Xlnat vcc 0 rfint outt ib1t ib2t hrailt vcasct lna
 Xbalunt outt vcc s1t s2t ctat ctbt balun
 V3 s1t s2t dc 0 ac 1 portnum 3 z0 50
 

@@ -12,12 +12,12 @@ rx_noise: receiver DSB noise figure at 500 MHz IF, a cascade estimate from .nois
 
 * controls and bias
 xcontrols vddd vcc 0 bias_en code5 code4 code3 code2 code1 code0 en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_controls
-xbias vcc 0 iref_pin en enb cta ctb ib1 ib2 icas iblo ibrep iterm ibif ibdac bias
+xbias vcc 0 iref_pin en enb cta ctb ib1 ib2 iblo iterm ibif ibdac hrail vcasc bias
 
 * RF source, noiseless 50 ohm
 vrf rf_src 0 dc 0 ac 1 sin(0 {rf_open} {rf_hz})
 rrf rf_src rfin 50 noisy=0
-xlna vcc 0 rfin lna_out ib1 ib2 icas en enb lna
+xlna vcc 0 rfin lna_out ib1 ib2 hrail vcasc lna
 xbalun lna_out vcc emp emn cta ctb balun
 * balun secondary route, estimate
 cwep emp 0 4f
@@ -28,12 +28,12 @@ vlop lop_src 0 sin(0 {lo_open/2} {lo_hz})
 vlon lon_src 0 sin(0 {-lo_open/2} {lo_hz})
 rlop lop_src lop 50
 rlon lon_src lon 50
-xlo vcc 0 lop lon lobp lobn iblo ibrep iterm enb lo_buffer
+xlo vcc 0 lop lon lobp lobn iblo iterm qmid lo_buffer
 * open during the transient
 rholdp vcc lobp 1e12
 rholdn lobn 0 1e12
 
-xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac vcasc hrail qmid d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
 rlp ifp 0 10k
 rln ifn 0 10k
 clp ifp 0 2p

@@ -25,21 +25,19 @@ rcode0 code0 0 100
 xcontrols vddd vcc 0 bias_en code5 code4 code3 code2 code1 code0 en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_controls
 
 * bias and its branch ammeters
-xbias vcc 0 iref en enb cta_bias ctb_bias ib1_bias ib2_bias icas_bias iblo_bias ibrep_bias iterm_bias ibif_bias ibdac_bias bias
+xbias vcc 0 iref en enb cta_bias ctb_bias ib1_bias ib2_bias iblo_bias iterm_bias ibif_bias ibdac_bias hrail vcasc bias
 vib1 ib1_bias ib1 0
 vib2 ib2_bias ib2 0
 viblo iblo_bias iblo 0
-vibrep ibrep_bias ibrep 0
 vibif ibif_bias ibif 0
 vibdac ibdac_bias ibdac 0
-vicas icas icas_bias 0
 viterm iterm iterm_bias 0
 vcta cta cta_bias 0
 vctb ctb ctb_bias 0
 
 * RF front end, input terminated
 rrf rfin 0 50
-xlna vcc 0 rfin lna_out ib1 ib2 icas en enb lna
+xlna vcc 0 rfin lna_out ib1 ib2 hrail vcasc lna
 xbalun lna_out vcc emp emn cta ctb balun
 * balun secondary route, estimate
 cwep emp 0 4f
@@ -48,10 +46,10 @@ cwen emn 0 4f
 * LO buffer, LO off behind its 100 ohm source
 rlop lop 0 50
 rlon lon 0 50
-xlo vcc 0 lop lon lobp lobn iblo ibrep iterm enb lo_buffer
+xlo vcc 0 lop lon lobp lobn iblo iterm qmid lo_buffer
 
 * core into the IF load
-xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac en enb d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
+xcore vcc 0 emp emn lobp lobn ifp ifn ibif ibdac vcasc hrail qmid d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 howler_core
 rlp ifp 0 10k
 rln ifn 0 10k
 clp ifp 0 2p
@@ -68,7 +66,7 @@ cln ifn 0 2p
 
 .control
 set num_threads=1
-save i(vib1) i(vib2) i(viblo) i(vibrep) i(vibif) i(vibdac) i(vicas) i(viterm) i(vcta) i(vctb) v(cta) v(ctb) v(ifp) v(ifn) v(enable_src) v(en)
+save i(vib1) i(vib2) i(viblo) i(vibif) i(vibdac) i(viterm) i(vcta) i(vctb) v(cta) v(ctb) v(ifp) v(ifn) v(enable_src) v(en)
 run
 
 * A failed measure keeps its old value, so each starts from 1e30 and is checked.
@@ -84,10 +82,9 @@ let t0 = t_edge
 
 * per branch: final current, disabled level, last time outside 1 %
 * A branch that moves by less than 1 % of its final current never stepped, and it is
-* reported as not settled within the run. The cascode and termination branches carry the
-* disabled holds' current, so they fall on enable instead of rising.
+* reported as not settled within the run.
 let settle = 0
-foreach branch ib1 ib2 iblo ibrep ibif ibdac icas iterm cta ctb
+foreach branch ib1 ib2 iblo ibif ibdac iterm cta ctb
   let {$branch}_on_a = 1e30
   let {$branch}_off_a = 1e30
   meas tran {$branch}_on_a avg i(v$branch) from=7u to=8u

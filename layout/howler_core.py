@@ -358,13 +358,14 @@ P_TO_N = {"outp": "outn", "outn": "outp", "lobp": "lobn", "lobn": "lobp", "emp":
 
 
 # Floorplan: the centre column holds the quad, mixer loads, IF pair, degeneration and the DAC;
-# the side columns hold the LO filter, the hold, IF loads, followers, sinks and the reference.
+# the side columns hold the LO filter, IF loads, followers, sinks and the reference.
 SIDE = 94.0
 THIN_OUT_X = 40.7
 COLLECTOR_X = 3.6
 VCC_X = 131.0
 VSS_X = 135.5
 EDGE = 138.0
+QMID_X = 68.0
 TOP_STRAP = 8.0
 
 
@@ -381,9 +382,8 @@ def quad(c, y_top):
     a1, a2 = ("outp", "lobp", "emp"), ("outn", "lobn", "emp")
     b1, b2 = ("outp", "lobn", "emn"), ("outn", "lobp", "emn")
     rows = [[a1, a2, a2, a1, b1, b2, b2, b1], [b1, b2, b2, b1, a1, a2, a2, a1]]
-    thin = {"h1": 0.5, "h2": 0.5, "enb": 0.5, "qhold": 0.5, "lobp": 0.6, "lobn": 0.6}
-    top = Channel(c, y_top, ["h1", "h2", "enb"], thin)
-    upper = Channel(c, top.y_bottom, ["qhold", "lobp", "lobn", "emp", "emn"], thin)
+    thin = {"lobp": 0.6, "lobn": 0.6}
+    upper = Channel(c, y_top, ["lobp", "lobn", "emp", "emn"], thin)
     channels = hbt_array(c, 0.0, upper, rows, [True, False], ["lobp", "lobn", "emp", "emn", "outp", "outn"],
                          thin, full=True, gaps={"outp": 2.0, "emp": 1.5})
     upper, middle, lower = channels
@@ -398,7 +398,7 @@ def quad(c, y_top):
         middle.lane(out, side * 39.5, width=0.6)
         c.label("m4", lob, side * 31.0, -0.5)
         c.label("m4", em, side * 34.5, -0.5)
-    return top, channels
+    return channels
 
 
 def lo_filter(c, middle):
@@ -419,39 +419,6 @@ def lo_filter(c, middle):
         c.lane("vcc", vx, y + 7.0, -TOP_STRAP / 2, wide(QUAD, "m4"))
 
 
-def hold(c, top, upper):
-    """Quad emitter hold beside the quad. Each half has one switch and one segment of each
-    divider resistor, so the halves are mirror images; the divider runs across both."""
-    length1, length2 = 21.0, 25.0
-    y_res = upper.y_bottom - 1.0
-    for side in (-1, 1):
-        x_r2 = side * 86.0 - 0.25
-        x_r1 = side * 80.0 - 0.25
-        bottom = Channel(c, y_res - length2 - 0.43, ["enb", "qhold", "vss"],
-                         {"enb": 0.5, "qhold": 0.5, "vss": 0.8})
-        # R2 segment, h2 on top, vss (left) or qhold (right) below
-        c.pcell("rppd", x_r2, y_res - length2, w="0.5u", l=f"{length2:g}u", b="0", ps="0.18u")
-        top.m1("h2", x_r2 + 0.02, x_r2 + 0.48, y_res + 0.13)
-        bottom.m1("vss" if side < 0 else "qhold", x_r2 + 0.02, x_r2 + 0.48, y_res - length2 - 0.13)
-        # R1 segment, h1 on top, enb (left) or qhold (right) below
-        c.pcell("rppd", x_r1, y_res - length1, w="0.5u", l=f"{length1:g}u", b="0", ps="0.18u")
-        top.m1("h1", x_r1 + 0.02, x_r1 + 0.48, y_res + 0.13)
-        bottom.m1("enb" if side < 0 else "qhold", x_r1 + 0.02, x_r1 + 0.48, y_res - length1 - 0.13)
-        # switch near its tie: strips up to the emitter track and qhold, gate down to enb
-        x_sw = side * 72.0 - 0.58
-        mos(c, "nmosHV", x_sw, bottom.y_top + 1.6, 1.0, 0.45, 1, "emp" if side < 0 else "emn", "enb",
-            "qhold", upper, bottom, gate_up=False)
-        tie(c, [side * 76.0 - 0.2, side * 83.0 - 0.2], bottom)
-        bottom.lane("enb", side * 66.0)
-        top.lane("enb", side * 66.0)
-        bottom.lane("vss", side * VSS_X, width=1.0)
-        if side > 0:
-            bottom.lane("qhold", side * 68.0)
-            upper.lane("qhold", side * 68.0)
-        bottom.draw()
-    return bottom.y_bottom
-
-
 def mixer_loads(c, y_top):
     """RC on top, RLp and RLn interdigitated in two rows around the shared mid node."""
     p, n = ("mid", "outp"), ("mid", "outn")
@@ -467,6 +434,8 @@ def mixer_loads(c, y_top):
         rl[2].lane("mid", side * 60.0, width=wide(QUAD / 2, "m4"), current=QUAD / 2)
         rl[1].lane(out, side * COLLECTOR_X, width=wide(QUAD, "m4"), current=QUAD)
         rl[1].lane(out, side * THIN_OUT_X, width=0.6)
+    # the load centre to the top edge, for the quad base bias in the LO buffer
+    rl[0].lane("mid", QMID_X, width=0.6, y_to=0.0)
     return rc + rl[1:]
 
 
@@ -664,12 +633,12 @@ BIT_LANES = {"s5": -35.0, "s4": -37.0, "s3": -39.0, "fixed": -41.0,
              "s2": 35.0, "s1": 37.0, "s0": 39.0, "ibdac": 41.0}
 DAC_VSS_X = 44.5
 TAIL_X = 48.5
-EN_X = 62.0
+VCASC_X = 62.0
 
 
 SINK_LANES = {"fsp": 1, "fsn": 2, "tsink": 3, "bias": 4, "esp": 5, "esn": 6, "et": 7}
-REF_LANES = {"cref": 1, "eref": 2, "chelp": 3, "ibif": 4}
-ENB_X = 127.5
+REF_LANES = {"cref": 1, "eref": 2, "hrail": 3, "ibif": 4}
+HRAIL_X = 127.5
 IF_OUT_X = 65.0
 
 
@@ -688,20 +657,21 @@ def sinks(c, y_top):
     """Follower and tail sinks in two mirrored halves. Each half holds 12 units of each sink in
     point symmetry about its own centre; the last unit of each sink sits on the axis below the DAC."""
     sp, sn, t = ("fsp", "bias", "esp"), ("fsn", "bias", "esn"), ("tsink", "bias", "et")
-    ref, helper, d = ("cref", "bias", "eref"), ("chelp", "ibif", "bias"), DUMMY
+    ref, helper, d = ("cref", "bias", "eref"), ("hrail", "ibif", "bias"), DUMMY
+    diode = ("ibif", "ibif", "cref")
     left = [[helper, sp, sn, sp, sn, sp, sn, t],
             [ref, sn, sp, sn, sp, sn, sp, t],
             [t] * 8,
-            [t, sp, sn, sp, sn, sp, sn, d],
+            [t, sp, sn, sp, sn, sp, sn, diode],
             [t, sn, sp, sn, sp, sn, sp, d]]
-    order = ["fsp", "fsn", "tsink", "cref", "chelp", "bias", "ibif", "esp", "esn", "et", "eref", "vss"]
+    order = ["fsp", "fsn", "tsink", "cref", "hrail", "bias", "ibif", "esp", "esn", "et", "eref", "vss"]
     thin = {net: 0.6 for net in order}
     halves = []
     for side in (-1, 1):
         if side < 0:
             rows = left
         else:
-            rows = [[d if u in (ref, helper) else u for u in mirror(r, P_TO_N)] for r in left]
+            rows = [[d if u in (ref, helper, diode) else u for u in mirror(r, P_TO_N)] for r in left]
         first = Channel(c, y_top, [n for n in order if any(u[0] == n for u in rows[0] if u)], thin)
         channels = hbt_array(c, side * SIDE, first, rows, [False] * 5, order, thin)
         lanes = side_lanes(side)
@@ -755,42 +725,30 @@ def series(c, first, last, count, width, length, x, y, above, below, gap=1.0):
 
 
 def reference(c, y_top):
-    """Sink reference resistors, the helper's supply switch and its divider, in the left half."""
-    above = Channel(c, y_top, ["eref", "chelp", "enb"])
+    """Sink reference emitter resistor and the helper's pulldown, in the left half."""
+    above = Channel(c, y_top, ["eref", "hrail"])
     y = above.y_bottom - 0.43 - 42.25
-    below = Channel(c, y - 0.43 - 1.0, ["ibif", "cref", "vss", "hsup", "bias", "vcc"])
-    x = -126.0
-    x = series(c, "ibif", "cref", 2, 5.2, 30.0, x, y + 11.0, above, below) + 2.0
-    x = series(c, "vss", "eref", 1, 12.5, 24.0, x, y + 17.0, above, below) + 2.0
-    x = series(c, "hsup", "chelp", 3, 3.2, 41.0, x, y, above, below) + 2.0
-    x = series(c, "vss", "bias", 4, 2.0, 42.25, x, y, above, below) + 2.0
-    # pMOS in its own well with an n tap on vcc
-    mos(c, "pmosHV", x + 3.0, y + 10.0, 4.0, 0.45, 1, "hsup", "enb", "vcc", above, below)
-    c.pcell("ntap1", x, y + 10.0, w="1u", l="1u")
-    # The well is drawn wide enough for its generated buried layer to cover the tap's (NBL.a).
-    c.box("nwell", x - 1.6, y + 8.4, x + 5.6, y + 15.6)
-    below.m1("vcc", x + 0.08, x + 0.92, y + 10.03)
+    below = Channel(c, y - 0.43 - 1.0, ["vss", "bias"])
+    series(c, "vss", "eref", 1, 12.5, 24.0, -111.6, y + 17.0, above, below)
+    series(c, "vss", "bias", 4, 2.0, 42.25, -81.5, y, above, below)
     lanes = side_lanes(-1)
     for ch in (above, below):
         for net in ch.tracks:
             if net in lanes:
                 ch.lane(net, lanes[net], width=1.0)
-            elif net == "enb":
-                ch.lane(net, -ENB_X, width=0.5)
             elif net == "vss":
                 ch.lane(net, -VSS_X, width=1.0)
-            elif net == "vcc":
-                ch.lane(net, -VCC_X, width=1.0)
+    above.lane("hrail", -HRAIL_X, width=0.5)
     draw_channels(above, below)
     return below.y_bottom
 
 
 def disable_switches(c, y_top):
-    """MHP and MHN mirrored in the side columns, MHT beside MHN; en runs across under the DAC."""
+    """MHP and MHN mirrored in the side columns, MHT beside MHN; vcasc runs across under the DAC."""
     channels = []
     for side in (-1, 1):
-        gate = Channel(c, y_top, ["vss", "en"], {"en": 0.5, "vss": 0.6})
-        y = gate.y_bottom - 0.6 - 5.0
+        gate = Channel(c, y_top, ["vss", "vcasc"], {"vcasc": 0.5, "vss": 0.6})
+        y = gate.y_bottom - 0.6 - 10.0
         nets = ["ifp", "fsp"] if side < 0 else ["ifn", "fsn", "tail", "tsink"]
         strips = Channel(c, y - 0.7, nets)
         # Twelve fingers, so a drain strip carries 0.42 mA, within 0.44 um of Metal1.
@@ -798,7 +756,7 @@ def disable_switches(c, y_top):
         if side > 0:
             devices.append((SIDE - 22.0, "tail", "tsink"))
         for x, drain, source in devices:
-            mos(c, "nmosHV", x, y, 60.0, 0.45, 12, drain, "en", source, gate, strips, strip=0.44)
+            mos(c, "nmosHV", x, y, 120.0, 0.45, 12, drain, "vcasc", source, gate, strips, strip=0.44)
         pads = [side * SIDE - 6.0 + 8.0 * k for k in range(-2, 3)]
         tie(c, pads + ([SIDE - 22.0 + 8.0 * k for k in range(-1, 2)] if side > 0 else []), gate)
         lanes = side_lanes(side)
@@ -809,7 +767,7 @@ def disable_switches(c, y_top):
         if side > 0:
             strips.lane("tail", TAIL_X, current=FOLLOWER, shift=1.0)
         gate.lane("vss", side * VSS_X, width=1.0)
-        gate.lane("en", side * EN_X, width=0.5)
+        gate.lane("vcasc", side * VCASC_X, width=0.5)
         channels += [gate, strips]
     return channels
 
@@ -818,8 +776,8 @@ def centre_sinks(c, y_top):
     """The last unit of each sink on the axis under the DAC; its channels cross the core."""
     strips = Channel(c, y_top, ["fsp", "tsink", "fsn"])
     units = [("fsp", "bias", "esp"), ("tsink", "bias", "et"), ("fsn", "bias", "esn")]
-    emitters = Channel(c, strips.y_bottom - HBT_TOP - HBT_BOTTOM, ["bias", "esp", "et", "esn", "en", "vss"],
-                       {"bias": 0.6, "vss": 0.6, "en": 0.5})
+    emitters = Channel(c, strips.y_bottom - HBT_TOP - HBT_BOTTOM, ["bias", "esp", "et", "esn", "vcasc", "vss"],
+                       {"bias": 0.6, "vss": 0.6, "vcasc": 0.5})
     hbt_row(c, 0.0, units, strips.y_bottom - HBT_TOP, strips, emitters)
     tie(c, [-14.0, -4.0, 3.0, 13.0], emitters)
     for side in (-1, 1):
@@ -829,7 +787,7 @@ def centre_sinks(c, y_top):
                 if net in lanes:
                     ch.lane(net, lanes[net], width=wide(FOLLOWER / 2, "m4"))
         emitters.lane("vss", side * DAC_VSS_X)
-        emitters.lane("en", side * EN_X, width=0.5)
+        emitters.lane("vcasc", side * VCASC_X, width=0.5)
     return strips, emitters
 
 
@@ -854,9 +812,8 @@ def strap(c, net, x0, x1, y0, y1, lanes):
 
 def main():
     c = Canvas("howler_core")
-    top, (upper, middle, lower) = quad(c, -TOP_STRAP - 1.0)
+    upper, middle, lower = quad(c, -TOP_STRAP - 1.0)
     lo_filter(c, middle)
-    hold_bottom = hold(c, top, upper)
     mixer = mixer_loads(c, lower.y_bottom - 1.0)
 
     order = ["outp", "tapp", "vss", "tapn", "outn"]
@@ -864,8 +821,6 @@ def main():
         - HBT_TOP - HBT_BOTTOM
     band, pair_top, pair_bottom, follower_top, follower_bottom = if_band(c, y_mid)
     loads = if_loads(c, follower_top)
-    if loads[0].y_top > hold_bottom - 1.0:
-        raise SystemExit(f"IF loads reach {loads[0].y_top:.1f}, over the hold at {hold_bottom:.1f}")
     for side, own, other in ((-1, "colp", "coln"), (1, "coln", "colp")):
         for ch in (loads[1] if side < 0 else loads[3], band):
             ch.lane(own, side * -gap_x(-SIDE, 2), width=0.6, current=IF_LOAD / 2)
@@ -908,25 +863,24 @@ def main():
 
     switches = disable_switches(c, ref_bottom - 1.0)
     strips, emitters = centre_sinks(c, array[-1].y_bottom - 1.0)
-    bottom = min(emitters.y_bottom, ref_bottom) - 2.0 - TOP_STRAP
+    bottom = min(emitters.y_bottom, ref_bottom, switches[-1].y_bottom) - 2.0 - TOP_STRAP
 
     # ports at the bottom edge
     for x, net in zip(xs[1:], ["db0", "db1", "db2", "db3", "db4", "db5", "d5", "d4", "d3", "d2", "d1", "d0"]):
         gates.lane(net, x, width=0.5, y_to=bottom)
         c.label("m4", net, x, bottom + 0.5)
-    for net, x in (("ifp", -IF_OUT_X), ("ifn", IF_OUT_X), ("en", -EN_X), ("enb", -ENB_X),
+    for net, x in (("ifp", -IF_OUT_X), ("ifn", IF_OUT_X), ("vcasc", -VCASC_X), ("hrail", -HRAIL_X),
                    ("ibif", side_lanes(-1)["ibif"]), ("ibdac", BIT_LANES["ibdac"])):
         y0, y1, width = c.lanes[(net, snap(x))]
         c.lane(net, x, bottom, y1, width)
         c.label("m4", net, x, bottom + 0.5)
-    top.lane("enb", -ENB_X, width=0.5)
-    c.lane("enb", -ENB_X, top.mid("enb"), bottom, 0.5)
+    c.label("m4", "qmid", QMID_X, -0.5)
 
     # supplies: vcc over the top edge and down the sides, vss along the bottom edge
     for side in (-1, 1):
         c.lane("vcc", side * VCC_X, -TOP_STRAP / 2, ref_bottom, wide(IF_LOAD + FOLLOWER, "m4"))
-    c.lane("vss", -VSS_X, hold_bottom, bottom, 2.0)
-    c.lane("vss", VSS_X, hold_bottom, bottom, 2.0)
+    c.lane("vss", -VSS_X, loads[0].y_top, bottom, 2.0)
+    c.lane("vss", VSS_X, loads[0].y_top, bottom, 2.0)
     for side in (-1, 1):
         c.lane("vss", side * DAC_VSS_X, gates.mid("vss"), bottom, wide(FOLLOWER, "m4"))
     vcc_lanes = [(-VCC_X, 2.0), (VCC_X, 2.0), (-46.0, 4.0), (46.0, 4.0)]
@@ -937,7 +891,7 @@ def main():
     c.label("tm2", "vcc", -90.0, -TOP_STRAP / 2)
     c.label("tm2", "vss", 0.0, bottom + TOP_STRAP / 2)
 
-    all_channels = [top, upper, middle, lower] + mixer + [band, pair_top, pair_bottom] + follower_top \
+    all_channels = [upper, middle, lower] + mixer + [band, pair_top, pair_bottom] + follower_top \
         + follower_bottom + loads + degen[1:] + [gates] + array + switches + [strips, emitters] \
         + [ch for h in halves for ch in h] + [ch for h in resistors for ch in h]
     seen = set()

@@ -1,25 +1,25 @@
 * bias: reference, enable steering, branch mirrors and quad tails
-.subckt bias vcc vss iref en enb cta ctb ib1 ib2 icas iblo ibrep iterm ibif ibdac
+.subckt bias vcc vss iref en enb cta ctb ib1 ib2 iblo iterm ibif ibdac hrail vcasc
 
 * reference with beta helper, 0.1 V emitter resistors for matching
-* The collector resistors hold every Vce under 1.6 V at 2.625 V. Without them the diode stack
-* and a helper collector on vcc reach 1.7 V and more.
+* The collector resistor holds the diode under 1.6 V at 2.625 V. The reference pin's current
+* never stops, so it drops its 0.3 V in every state.
 xrc0 iref c0 vss rppd w=1u l=11.3u
 xq0 c0 vbn e0 vss npn13G2 Nx=1
 xr0 e0 vss vss rppd w=2u l=7.2u
-xrch0 vcc ch0 vss rppd w=1u l=38.4u
-xqh0 ch0 iref vbn vss npn13G2 Nx=1
+xqh0 hrail iref vbn vss npn13G2 Nx=1
 * helper pulldown, about 50 uA
 xrh0 vbn vss vss rppd w=1u l=72u
 
 * enable steering
 * Q1 runs in both states. en steers its current into the pMOS diode and enb dumps it to vcc,
-* so no device of the reference path saturates when disabled. The dump switch has a W/L of 1,
-* and its large Vgs keeps Q1 under 1.6 V Vce at 2.625 V.
+* so no device of the reference path saturates when disabled. The dump switch has a W/L of 3,
+* which leaves Q1's collector between 0.8 and 1.1 V at 2.625 V. At a W/L of 1 it could not carry
+* the 100 uA, and Q1 saturated with its collector near 0.2 V.
 xq1 c1 vbn e1 vss npn13G2 Nx=1
 xr1 e1 vss vss rppd w=2u l=7.2u
 xmen p en c1 vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
-xmdis vcc enb c1 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmdis vcc enb c1 vss sg13_hv_nmos w=6u l=2u ng=1 as=2.04e-12 ad=2.04e-12 ps=12.68e-6 pd=12.68e-6
 
 * trickle, always on
 * 1/10 by pMOS width and 1/100 by nMOS W/L give 0.1 % of the reference, so no HBT of any
@@ -38,7 +38,6 @@ xmp0 p p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6
 xmb1 ib1 p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmb2 ib2 p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmblo iblo p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
-xmbrep ibrep p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmbif ibif p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmbsink ns p vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6
 * 5 % wider, for the tails' lower Vce against their reference
@@ -51,10 +50,19 @@ xmbtail ctr p vcc vcc sg13_hv_pmos w=42u l=2u ng=1 as=14.28e-12 ad=14.28e-12 ps=
 * instead, which settles in tens of ns. The wells are tied to the sources to save the
 * headroom that the degeneration takes. Devices twice as wide were 0.3 nV/rtHz quieter, but
 * the operating point then failed more often with mismatch at 125 C.
-xq3 c3 vbn e3 vss npn13G2 Nx=1
-xr3 e3 vss vss rppd w=2u l=7.2u
+* The untrimmed offset comes mostly from Vbe mismatch and grows with absolute temperature, so a
+* temperature-flat DAC left about 40 % of the correction as drift across -40 to 125 C. xqa runs
+* 400 uA on one unit and xq3 100 uA on eight, which puts VT ln 32 (0.1 V at 27 C) across xr3:
+* 16 % less current at -40 C and 22 % more at 125 C, three quarters of a pure PTAT slope because
+* the log term falls as the current rises. At 100 uA in xqa the reference added 0.35 nV/rtHz
+* more IF noise at the ends of the code. xqa is fed from the always-on trickle diode, so xq3
+* runs in both states as before.
+xmpa na c2 vcc vcc sg13_hv_pmos w=160u l=2u ng=4 as=54.4e-12 ad=54.4e-12 ps=322.8e-6 pd=322.8e-6
+xqa na na vss vss npn13G2 Nx=1
+xq3 c3 na e3 vss npn13G2 Nx=8
+xr3 e3 vss vss rppd w=2u l=7.7u   ; trimmed for 20 uA in ibdac at 27 C
 xmen3 pdac en c3 vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
-xmdis3 vcc enb c3 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmdis3 vcc enb c3 vss sg13_hv_nmos w=6u l=2u ng=1 as=2.04e-12 ad=2.04e-12 ps=12.68e-6 pd=12.68e-6 ; as xmdis
 xmtrk3 pdac nt vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
 xrsd vcc sdac vss rppd w=4u l=53.8u
 xmpd pdac pdac sdac sdac sg13_hv_pmos w=100u l=4u ng=2 as=34e-12 ad=34e-12 ps=200.7e-6 pd=200.7e-6
@@ -62,28 +70,15 @@ xmpd pdac pdac sdac sdac sg13_hv_pmos w=100u l=4u ng=2 as=34e-12 ad=34e-12 ps=20
 xrsb vcc sbdac vss rppd w=2u l=134.6u
 xmbdac ibdac pdac sbdac sbdac sg13_hv_pmos w=20u l=4u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6
 
-* sunk branches for the vcc-referred levels, 50 uA
+* sunk branch for the LO termination level, 50 uA
 * hv nMOS here, because an HBT would see about 2.2 V.
 xmns ns ns vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
-xmcas icas ns vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
 xmterm iterm ns vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
 
-* disabled levels for the cascode bases and the LO termination
-* With every branch at its trickle these levels rise to vcc, and the devices under the
-* cascodes and the LO followers would see 2.1 V. enb sinks about 125 uA from icas through the
-* LNA's 7.2 kohm, which holds the cascode bases near 1.7 V at 2.625 V, and about 320 uA from
-* iterm through the LO buffer's 3.5 kohm, which leaves the LO followers off.
-xrcasd icas icasd vss rppd w=0.5u l=25.7u   ; 13.4 kohm against the LNA's 7.2 kohm
-xmcasd icasd enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; under 1 kohm on, small beside xrcasd
-xrtermd iterm itermd vss rppd w=1u l=18u   ; 4.7 kohm against the LO buffer's 3.5 kohm
-xmtermd itermd enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; under 0.5 kohm on
-
 * tail reference, 100 uA at the tail density of 100 uA per Nx
-xrctr ctr ctrc vss rppd w=1u l=11.3u
+xqtrd ctr ctr ctrc vss npn13G2 Nx=1   ; takes back the helper's Vbe, so xqtr sits near one Vbe at any current
 xqtr ctrc vbt vss vss npn13G2 Nx=1
-xmsht hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full Vsg, a few mV at the helper's current
-xrcht hsup cht vss rppd w=1u l=19u
-xqht cht ctr vbt vss npn13G2 Nx=2
+xqht hrail ctr vbt vss npn13G2 Nx=2
 * helper pulldown, about 100 uA, well above the tails' base current at low beta
 xrht vbt vss vss rppd w=2u l=62u
 
@@ -107,4 +102,25 @@ xtb1 ctb vbt vss vss npn13G2 Nx=10
 xtb2 ctb vbt vss vss npn13G2 Nx=10
 xtb3 ctb vbt vss vss npn13G2 Nx=10
 xtb4 ctb vbt vss vss npn13G2 Nx=10
+
+* helper rail
+* Every beta helper's collector sits on two diode drops, which stay between the helper's own
+* base and 1.6 V above its emitter at any current, so no helper needs a switch and each keeps
+* its line driven through both enable edges. About 0.9 mA at 2.5 V through 1 kohm, of which the
+* helpers take up to 0.35 mA.
+xrhr vcc hrail vss rppd w=4u l=14.8u
+xqhr1 hrail hrail hmid vss npn13G2 Nx=2
+xqhr2 hmid hmid vss vss npn13G2 Nx=2
+xchr hrail vss cap_cmim w=20u l=20u
+
+* cascode gate level, 0.78 of vcc
+* The hv nMOS in series with the LNA's 500 uA mirror devices and the IF sinks take this on
+* their gates. It lets them conduct fully at 2.375 V and stops their sources near 1.5 V when
+* the current is gone, so the HBTs under them stay under 1.6 V in every state. The IF sink
+* cascodes run in triode, and their gate-drain capacitance carried the IF output's common-mode
+* step at LO start onto this node, which drifted the trimmed offset by 0.14 mV a ns with 24 kohm
+* and no capacitor. 5.4 pF under 12 kohm keeps that step to a few mV, spread over about 65 ns.
+xrca vcc vcasc vss rppd w=0.5u l=30.5u
+xrcb vcasc vss vss rppd w=0.5u l=108u
+xcca vcasc vss cap_cmim w=60u l=60u
 .ends bias

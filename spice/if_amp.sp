@@ -1,5 +1,5 @@
 * if_amp: degenerated bipolar pair with emitter-follower outputs
-.subckt if_amp vcc vss inp inn ifp ifn tapp tapn ibif en enb
+.subckt if_amp vcc vss inp inn ifp ifn tapp tapn ibif vcasc hrail
 
 * input pair
 * Eight Nx=1 units a side. Their base-current 1/f noise sees only the 40 ohm mixer side
@@ -66,14 +66,14 @@ XFN14 vcc coln ifn vss npn13G2 Nx=1
 XFN15 vcc coln ifn vss npn13G2 Nx=1
 
 * reference with beta helper, 100 uA at 50 mV of degeneration
-* The collector resistors keep both Vce under 1.6 V. The helper's collector is switched
-* off while disabled, because its resistor then drops nothing and it would see 1.9 V.
-XRC ibif cref vss rppd w=5.2u l=60u
+* A diode in series with the reference's collector takes back the helper's Vbe, so the reference
+* sits near one Vbe at any current. A collector resistor drops nothing while the current is
+* coming or going, and two Vbe at -40 C are 1.65 V. The helper's collector is on the bias
+* block's rail.
+XQD ibif ibif cref vss npn13G2 Nx=1
 XQR cref bias eref vss npn13G2 Nx=1
 XRR eref vss vss rppd w=12.5u l=24u
-XMPH hsup enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full Vsg, a few mV at the helper's 60 uA
-XRHC hsup chelp vss rppd w=3.2u l=123u
-XQH chelp ibif bias vss npn13G2 Nx=1
+XQH hrail ibif bias vss npn13G2 Nx=1
 XRH bias vss vss rppd w=2u l=169u
 
 * tail and follower sinks, 2.5 mA each, 25 Nx=1 units at the reference density
@@ -158,13 +158,15 @@ XQSN23 fsn bias esn vss npn13G2 Nx=1
 XQSN24 fsn bias esn vss npn13G2 Nx=1
 XRSN esn vss vss rppd w=62.4u l=4.5u
 
-* disable switches
-* With every branch at its trickle the pair emitters and the outputs float up to a Vbe
-* below vcc, which would leave 2 V across the sinks. These switches open the sinks' collectors
-* instead. At 2.5 mA, the slow corner, -40 C and 2.375 V they drop about 90 mV (tail) and
-* 140 mV (followers), which the sinks' Vce margin takes.
-XMHT tail en tsink vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u ; wide for the drop, at a common-mode node
-XMHP ifp en fsp vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u ; its drain adds about 60 fF to the 2 pF load
-XMHN ifn en fsn vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=128u pd=128u ; as XMHP
+* sink cascodes
+* With every branch at its trickle the pair emitters and the outputs float up to a Vbe below
+* vcc, and the sinks under them would see 2 V. These hv nMOS take the cascode gate level, so
+* their sources stop near 1.5 V when the current is gone, at either enable edge as while
+* disabled. At 2.5 mA, the slow corner, -40 C and 2.375 V they run in triode with about 0.15 V
+* across them, which the sinks' base-collector margin takes. At half this width the tail sink
+* was forward biased by 0.52 V there.
+XMHT tail vcasc tsink vss sg13_hv_nmos w=120u l=0.45u ng=12 as=40.8p ad=40.8p ps=256u pd=256u ; wide for the drop, at a common-mode node
+XMHP ifp vcasc fsp vss sg13_hv_nmos w=120u l=0.45u ng=12 as=40.8p ad=40.8p ps=256u pd=256u ; its drain adds about 120 fF to the 2 pF load
+XMHN ifn vcasc fsn vss sg13_hv_nmos w=120u l=0.45u ng=12 as=40.8p ad=40.8p ps=256u pd=256u ; as XMHP
 
 .ends if_amp

@@ -1,5 +1,5 @@
 * lna: two-stage npn13G2 cascode, 59 to 63 GHz
-.subckt lna vcc vss rfin out ib1 ib2 icas en enb
+.subckt lna vcc vss rfin out ib1 ib2 hrail vcasc
 
 * input match
 Xdc rfin in1 cap_cmim w=18u l=18u         ; 490 fF, -j5 ohm at 61 GHz, taken up by xlb
@@ -33,14 +33,12 @@ Cwout out vss 8f                           ; wire estimate
 * An emitter resistor in the RF device would need a bypass capacitor, and that
 * capacitive degeneration gave a negative input resistance near 10 GHz.
 XQa1 ca1 ga1 vss vss npn13G2 Nx=1          ; reference diode, 100 uA
-Xra1 ib1 ca1 vss rppd w=0.5u l=5.5u        ; 3 kohm, holds xqa1 Vce under 1.6 V at -40 C
-XQh1 hc1 ib1 ga1 vss npn13G2 Nx=1          ; beta helper
-XMh1 hs1 enb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; opens the helper while disabled
-Xrhc1 hs1 hc1 vss rppd w=0.5u l=28u        ; 14 kohm, holds xqh1 Vce under 1.6 V at 2.625 V
+XQs1 ib1 ib1 ca1 vss npn13G2 Nx=1          ; takes back the helper's Vbe, so xqa1 sits near one Vbe at any current
+XQh1 hrail ib1 ga1 vss npn13G2 Nx=1       ; beta helper on the bias block's rail
 Xrh1 ga1 vss vss rppd w=0.5u l=40u         ; helper pulldown, 40 uA
 XQb1 qb1 ga1 vss vss npn13G2 Nx=5          ; 500 uA
-Xrbx1 pd1 qs1 vss rppd w=1u l=2u           ; 600 ohm, holds xqb1 Vce under 1.6 V
-XMq1 qs1 en qb1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; opens xqb1 while disabled, about 145 mV at 500 uA
+Xrbx1 pd1 qs1 vss rppd w=1u l=2u           ; 600 ohm, takes 0.3 V off XMq1's drain
+XMq1 qs1 vcasc qb1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; cascode, stops qb1 near 1.5 V when the current is gone
 XMp1 pd1 pd1 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XMp2 nc1 pd1 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XQc1 nc1 gc1 ec1 vss npn13G2 Nx=1          ; 500 uA, same density as xq1
@@ -51,14 +49,12 @@ Xrb1 nc1 b1 vss rppd w=0.5u l=2.8u         ; 1.5 kohm feed, light enough on the 
 
 * stage 2 bias, as stage 1 with a 1:10 last step
 XQa2 ca2 ga2 vss vss npn13G2 Nx=1
-Xra2 ib2 ca2 vss rppd w=0.5u l=5.5u
-XQh2 hc2 ib2 ga2 vss npn13G2 Nx=1
-XMh2 hs2 enb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; opens the helper while disabled
-Xrhc2 hs2 hc2 vss rppd w=0.5u l=28u
+XQs2 ib2 ib2 ca2 vss npn13G2 Nx=1
+XQh2 hrail ib2 ga2 vss npn13G2 Nx=1
 Xrh2 ga2 vss vss rppd w=0.5u l=40u
 XQb2 qb2 ga2 vss vss npn13G2 Nx=5
 Xrbx2 pd2 qs2 vss rppd w=1u l=2u
-XMq2 qs2 en qb2 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; opens xqb2 while disabled, about 145 mV at 500 uA
+XMq2 qs2 vcasc qb2 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; as XMq1
 XMp3 pd2 pd2 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XMp4 nc2 pd2 vcc vcc sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=86u pd=62u
 XQc2 nc2 gc2 ec2 vss npn13G2 Nx=1          ; 500 uA, same density as xq3
@@ -67,8 +63,13 @@ Xrc2 nc2 gc2 vss rppd w=0.5u l=29u         ; 15 kohm, 10 x xrb2
 Xbc2 nc2 vss cap_cmim w=14u l=14u
 Xrb2 nc2 b2 vss rppd w=0.5u l=2.8u
 
-* cascode bases
-Xrcas vcc icas vss rppd w=0.5u l=14u       ; 7.2 kohm, 0.45 V at 50 uA plus the cascode base current
+* cascode bases at 0.775 of vcc
+* The devices under the cascodes stay under 1.6 V while their Vbe stays large, and the cascodes
+* do while it is small, so this level is fixed to the supply rather than to the bias current and
+* holds both at any current: near 2.0 V at 2.625 V with the stages at full current or at their
+* trickle. The divider's 1.5 kohm drops about 0.1 V of cascode base current at -40 C.
+Xrcas vcc icas vss rppd w=1u l=7.2u        ; 1.9 kohm
+Xrcasb icas vss vss rppd w=1u l=25.1u      ; 6.55 kohm
 Xccas icas vss cap_cmim w=20u l=20u
 Xrs1 icas cb1 vss rppd w=2u l=1.5u         ; 230 ohm, separates the two stages' base bypasses
 Xcs1 cb1 vss cap_cmim w=20u l=20u

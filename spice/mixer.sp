@@ -1,5 +1,5 @@
 * mixer: double-balanced switching quad with rppd loads
-.subckt mixer vcc vss emp emn lobp lobn outp outn
+.subckt mixer vcc vss emp emn lobp lobn outp outn mid
 
 * pair A on emp
 * Four Nx=1 units a device carry about 1 mA each when on (fT near 300 GHz) and keep the

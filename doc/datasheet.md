@@ -40,13 +40,15 @@ the offset, and verifies it.
 | ifp, ifn | output | DC-coupled, about vcc - 1.3 V | IF from DC to 1 GHz into 2 pF and 10 kohm per side |
 
 While en is low every bias branch runs at a trickle of about 0.1%, so no HBT sits at zero
-current. Holds keep every HBT stack under 1.6 V Vce in that state: a divider on enb holds the quad
-emitters and the LO follower emitters near half of vcc, the bias block pulls the cascode bases and
-the LO termination down, switches gated by en open the collectors of the IF sinks and of the LNA's
-mirror devices, and the beta helpers' collector resistors are switched off. Disabled at 2.625 V the
-channel draws 1.20 to 1.35 mA from vcc, and the IF pins sit at 1.81 to 2.00 V, which drives about
-200 uA into each 10 kohm load (enable_edges bench, tt, slow and fast, CI). Through the enable edges
-themselves some devices still reach 2.5 V for 9 to 25 ns (see Known limitations).
+current. Nothing but the reference's steering acts on en. Each HBT stack keeps itself under 1.6 V
+Vce at any current instead, so it stays there while disabled and through both enable edges,
+however fast the bias currents come and go. The quad bases sit at 0.77 of the quad load's centre,
+so the quad's base follows its collector, and the tails under it follow too. The LNA cascode
+bases sit at a fixed 0.775 of vcc, which suits the cascodes at full current and the devices under
+them at their trickle. The LO follower sinks are hv nMOS. hv nMOS cascodes with their gates at 0.78
+of vcc sit over the IF sinks and the LNA's 500 uA mirror devices. Every beta helper's collector is
+on a rail of two diode drops, and a diode in series with each reference's collector takes back the
+helper's Vbe. DISABLED_FIGURES
 
 In the netlist the macro is split in two: howler_rx (spice/howler_rx.sp) holds every analog block
 and takes the code and the bias enable at 1.2 V through kit buffers and level shifters, and
@@ -56,13 +58,13 @@ howler_ctrl (rtl/howler_ctrl.sv) drives those pins.
 
 | Block | Contents | Current at tt |
 |---|---|---|
-| lna | two npn13G2 cascodes (Nx=8 at 4 mA, Nx=10 at 5 mA) with inductive emitter degeneration, 140 pH base coil, tuned interstage with a loaded Q near 1.2, cascode bases 0.45 V below vcc | 11.5 mA |
+| lna | two npn13G2 cascodes (Nx=8 at 4 mA, Nx=10 at 5 mA) with inductive emitter degeneration, 140 pH base coil, tuned interstage with a loaded Q near 1.2, cascode bases at 0.775 of vcc, hv nMOS cascodes over the 500 uA mirror devices | 11.5 mA |
 | balun | stacked transformer as coupled coils (200 pH primary, 2 x 70 pH secondary, k = 0.75, Q = 12), secondary split by a 1.35 pF MIM | |
-| lo_buffer | 100 ohm termination, 1 pF MIM input coupling, two 6 mA emitter followers with degenerated sinks, 216 fF MIM to the quad bases, replica bias that holds the tail nodes near 0.5 V | 13.6 mA |
-| mixer (drawn) | quad of 4 x 4 npn13G2 units in interleaved common-centroid pairs, split rppd load (70 ohm shared, 40 ohm a side, collectors 0.72 V below vcc), 150 fF LO filter a side | 8 mA from the tails |
-| if_amp (drawn) | differential pair of 8 npn13G2 units a side, 50 ohm rppd degeneration, 355 ohm rppd loads, emitter followers of 16 units a side, sinks of 25 units each, hv switches that open the sinks while disabled, about 13 dB | 2.5 + 2 x 2.5 mA |
+| lo_buffer | 100 ohm termination, 1 pF MIM input coupling, two 6 mA emitter followers with hv nMOS sinks, 216 fF MIM to the quad bases, quad base bias at 0.77 of the quad load's centre (tail nodes near 0.5 V at 2.375 V) | 12.0 mA |
+| mixer (drawn) | quad of 4 x 4 npn13G2 units in interleaved common-centroid pairs, split rppd load (70 ohm shared, 40 ohm a side, collectors 0.72 V below vcc), 150 fF LO filter a side | 8 mA from the tails, 0.9 mA for the quad base divider |
+| if_amp (drawn) | differential pair of 8 npn13G2 units a side, 50 ohm rppd degeneration, 355 ohm rppd loads, emitter followers of 16 units a side, sinks of 25 units each under hv nMOS cascodes, about 13 dB | 2.5 + 2 x 2.5 mA |
 | trim_dac (drawn) | 63 sg13_hv nMOS unit sinks of 6 uA, each its own instance, plus one fixed unit, hv steering pairs on the IF pair emitters | 0.39 mA |
-| bias | beta-helped reference, hv steering of the enable with a 0.1% trickle, hv pMOS sourced branches, hv nMOS sunk branches, the two 4 mA quad tails, a separate degenerated branch for the DAC reference, switched levels for the cascode bases and the LO termination while disabled | 1.2 mA |
+| bias | beta-helped reference, hv steering of the enable with a 0.1% trickle, hv pMOS sourced branches, hv nMOS sunk branches, the two 4 mA quad tails, a separate degenerated branch for the DAC reference, the beta helpers' rail of two diode drops and the cascode gate level | 1.8 mA |
 | level_shift | lv inverter, hv cross-coupled pair with weak keepers, hv output inverters (seven copies) | |
 | howler_ctrl | enable synchroniser cleared by en, code register, 256-cycle settling count, in sg13g2 standard cells at 1.2 V | |
 
@@ -142,11 +144,9 @@ layout/howler_core.py and `make layout-plot` draws the picture.
 
 ## Known limitations
 
-- The enable edges are not yet safe. The holds act on en and enb at once, while the bias currents
-  take 10 to 100 ns, so the quad, the beta helpers, the LNA mirror devices and some sinks reach
-  about 2.5 V Vce for 9 to 25 ns at each edge (enable_edges bench, 2.50 to 2.52 V, CI), and at
-  tt and fast, 125 C the transient stops at the disable edge. The settled disabled state is within
-  the limit (1.46 V). See doc/design-notes.md for the attempts so far.
+- While disabled the IF followers keep a trickle, the IF pins sit near 2 V and each drives about
+  200 uA into its 10 kohm load. A receiver that needs the pins low while the channel is off must
+  disconnect its own inputs.
 - The baseband model, and with it the 1 s Doppler record and its SNR, is not built yet. The trim
   picks its code from the measured offset and DAC step instead of a search on the model.
 - The whole receiver's operating point fails a plain Newton start for a few percent of mismatch

@@ -15,8 +15,9 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   rppd emitter resistors.
 - **Bias devices over 1.6 V Vce.** The beta helper with its collector on vcc reached 1.62 V at the
   fast corner and 125 C, the reference diode at two Vbe reached 1.68 V at -40 C, and the 500 uA mirror
-  device reached 1.60 V. Each now drops part of the supply in a collector resistor (14 kohm, 3 kohm
-  and 600 ohm).
+  device reached 1.60 V. Each then dropped part of the supply in a collector resistor (14 kohm, 3 kohm
+  and 600 ohm). The enable edges later moved the helpers to a diode rail and the reference's resistor
+  to a series diode, and put an hv nMOS cascode over the mirror device (see Integration).
 - **RF device current off by up to 50%.** Base current across the 1.5 kohm base feed shifted the RF
   device current. The reference diodes carry 12 and 15 kohm in their bases to cancel that drop.
 - **Input match at -6 dB.** A 40 pH base inductor was far too small. 140 pH in the base and 46 pH in
@@ -35,8 +36,9 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 - **IF bandwidth at 1.07 GHz.** Larger IF pair units (Nx=4, for lower noise) added Miller
   capacitance at the quad collectors. The pair is back to eight Nx=1 units a side.
 - **IF reference and beta helper over 1.6 V.** Two stacked Vbe gave the IF reference 1.69 V Vce at
-  -40 C, and the beta helper reached 1.89 V at 2.625 V and 125 C. They now drop part of the supply in
-  3 kohm and 10 kohm collector resistors.
+  -40 C, and the beta helper reached 1.89 V at 2.625 V and 125 C. They then dropped part of the supply
+  in 3 kohm and 10 kohm collector resistors, which the enable edges later replaced by a series diode
+  and the bias block's diode rail (see Integration).
 - **DAC gate filter that did nothing.** An RC filter on the DAC gates had its pole near 200 kHz,
   so it did not reach 1 kHz and only added thermal noise. It was removed.
 - **LO peak stand-in reversed.** The series DC sources that hold the quad bases at the LO peak in
@@ -136,11 +138,11 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   reference Vbe and degeneration to about 2.3 V, so the bias pMOS ran out of room (iblo 90 uA, ibrep
   82 uA at the slow corner). Both pins now land on hv nMOS diodes with local pMOS mirrors.
 - **LO sink degeneration under 0.25 V at 125 C.** The Vbe gap between a dilute reference and the
-  dense sinks grows with temperature. The reference now runs 300 uA into Nx=6 sinks with 0.35 V
-  across its resistor.
+  dense sinks grows with temperature. The reference then ran 300 uA into Nx=6 sinks with 0.35 V
+  across its resistor. The sinks are hv nMOS now, for the enable edges (see Integration).
 - **Diode references and helpers over 1.6 V.** Two stacked Vbe (about 1.7 V at -40 C) and helpers
-  with their collectors on vcc exceeded the Vce limit at 2.625 V. They now drop part of the supply in
-  rppd collector resistors.
+  with their collectors on vcc exceeded the Vce limit at 2.625 V. They then dropped part of the supply
+  in rppd collector resistors, replaced later for the enable edges (see Integration).
 - **LO follower at 1.69 V Vce.** At the slow corner, 125 C and 2.625 V the follower base current
   pulled the termination level down. The centre resistor is now 3.5 kohm, which puts the termination
   level about 0.26 V below vcc at tt instead of the planned 0.35 V.
@@ -160,7 +162,8 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   point at 2.625 V and 125 C still failed.
 - **No trickle.** The first trickle chain fed an nMOS diode from an npn sink and carried almost
   nothing. A pMOS turn now sits between them.
-- **Quad bases at 0.5 V.** The first replica stack left ibrep unconnected. It is wired now.
+- **Quad bases at 0.5 V.** The first replica stack left ibrep unconnected. The replica has since
+  given way to a divider from the quad load's centre (see Integration).
 
 ## Integration
 
@@ -172,38 +175,54 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   counter ran about 20% fast. With the 2 ns edges of the system bench the count is right.
 - **Channel disabled at 2.625 V.** With every branch at its trickle the resistor drops that
   share the supply vanish. The quad reached 2.59 V Vce, the IF tail sinks 2.1 V, the LNA devices
-  2.1 to 2.3 V, the LO sinks 2.2 V and the beta helpers 1.8 to 1.9 V. Each stack now has a hold
-  that acts only while enb is high. A divider on enb holds the quad emitters and the LO follower
-  emitters near half of vcc through small hv nMOS switches. The bias block pulls the cascode bases
-  and the LO termination down through switched resistors, so the cascodes split the supply with
-  the devices under them and the LO followers are off. hv nMOS switches gated by en open the
-  collectors of the IF tail and follower sinks and of the LNA's 500 uA mirror devices, and hv pMOS
-  switches open the collector resistors of the beta helpers. The worst disabled Vce is now
-  1.46 V (headroom bench with enable = 0, slow corner, 125 C).
-- **Vce over 1.6 V at the enable edges (open).** The enable_edges bench takes the enable low and
-  high again at 2.625 V with the LO off. The holds act on en and enb at once, while the bias
-  currents take 10 to 100 ns to go or come back, so for 9 to 25 ns the quad (its tails pull the
-  emitters down while its bases fall, and the emitter hold cannot stand against 8 mA), the beta
-  helpers (their collector switches close before any current flows), the LNA mirror devices, the
-  IF and LO sinks and the LNA cascodes reach 1.7 to 2.5 V. The first attempt is the present
-  design (2.50 V worst). Ten more were made with sequenced control lines: asymmetric RC ramps in
-  rhigh and MIM that bring the stages on in order and take them off in reverse, the quad bases
-  held up through the LO buffer's replica instead of the quad emitters, a fixed cascode base near
-  2.1 V with a few-uA LNA trickle, thresholds on ctr and ibif for the helper switches, and
-  make-before-break steering of the reference. The best reached 1.68 to 1.79 V. What remained
-  were the reference diodes under two-Vbe stacks (about 1.75 V at partial current at -40 C,
-  where neither a larger collector resistor nor timing helps) and the tail helper at its
-  threshold, and the operating points of headroom and startup and the edge transients at 125 C
-  became fragile (any weakly driven control node is pulled during gmin stepping). That scheme
-  was not adopted. With the 8.4 pF tail-loop capacitor the tt and fast runs at 125 C stop at the
-  disable edge (timestep too small), so the row gives no value there. A junction gmin of 1e-9 S, with
-  or without a 1e9 ohm shunt, carried the tt run through but not the fast one, so the deck keeps
-  its options.
-- **Cascode hold too high when hot.** The first cascode-base hold sat at 1.92 V. At 125 C the
-  trickle Vbe of the cascode is only about 0.45 V, so the devices under it still saw 1.65 V. The
-  hold is now about 1.7 V, which balances the devices under the cascodes (hot) against the
-  cascodes themselves (cold), and no LNA device sees more than 1.46 V.
-
+  2.1 to 2.3 V, the LO sinks 2.2 V and the beta helpers 1.8 to 1.9 V. The first fix held the middle
+  node of each stack while enb was high: dividers on enb at the quad and LO follower emitters,
+  switched pull-downs on the cascode bases and the LO termination, en-gated switches in the
+  collectors of the IF sinks and the LNA's 500 uA mirror devices, and pMOS switches in the beta
+  helpers' collectors. That met the disabled state (1.46 V) but not the edges below.
+- **Vce over 1.6 V at the enable edges.** The enable_edges bench takes the enable low and high
+  again at 2.625 V with the LO off. The holds acted on en and enb at once, while the bias currents
+  take 10 to 100 ns to go or come back, so for 9 to 50 ns the beta helpers (2.50 V, their
+  collector switches closed before any current flowed), the quad (2.04 V), the LNA mirror devices,
+  the LO followers and sinks, the IF sinks and the reference diodes reached 1.7 to 2.5 V. Ten
+  attempts with sequenced control lines (RC ramps that bring the stages on in order, the quad
+  bases held up, thresholds on the helper switches) reached 1.68 to 1.79 V and made the operating
+  points fragile. The fix removes the timing from the problem: every stack now holds itself at
+  any current, and enable only steers the reference. The quad bases sit at 0.77 of the quad
+  load's centre, so the quad's collector-base voltage follows its collector as the tail current
+  changes. The LNA cascode bases sit at 0.775 of vcc, which keeps both the cascodes (large Vbe)
+  and the devices under them (small Vbe) under 1.6 V. The LO sinks are hv nMOS. The LNA mirror
+  devices and the IF sinks have hv nMOS cascodes whose gates sit at 0.78 of vcc, so their sources
+  stop near 1.5 V when the current is gone. Every beta helper's collector is on a rail of two
+  diode drops, and a diode in series with each reference's collector takes back the helper's
+  Vbe, so a reference sits near one Vbe at any current (a collector resistor drops nothing while
+  the current is changing). The worst figure over both edges is now 1.53 V (schematic, slow
+  corner, 125 C), and the 125 C runs no longer stop at the disable edge.
+- **LNA cascodes at 1.65 V while disabled.** With the cascode bases pulled down to 1.72 V by the
+  disabled hold, the LNA's trickle of about 40 uA at -40 C left the first cascode 1.65 V. A hold
+  at 1.92 V had earlier left the device under it at 1.65 V at 125 C. A fixed fraction of vcc,
+  0.775, sits inside the window at both temperatures and every current (1.51 V worst).
+- **IF tail sink forward biased by 0.52 V.** With its series hv nMOS gated at 0.78 of vcc instead
+  of the full supply, the 60 um device at 2.5 mA left 0.27 V across itself at the slow corner,
+  -40 C and 2.375 V, and the tail sink's collector sat at 0.40 V under a 0.92 V base. The three
+  sink cascodes are now 120 um wide, and the largest forward bias of any HBT there is 0.47 V
+  (the quad tails).
+- **Trimmed offset drift at 16 mV.** After the enable-edge rework one mismatch draw at the slow
+  corner had 39 mV of untrimmed offset, and with the code held its offset moved by -8 mV at -40 C
+  and +16 mV at 125 C. The offset comes mostly from Vbe mismatch, which grows with absolute
+  temperature, while the DAC current was flat, so about 40% of every correction came back as
+  drift. The DAC reference is now a Vbe-difference current (VT ln 32 across an rppd resistor),
+  about three quarters of a pure PTAT slope. The worst drift over the 24 draws fell to 5 mV.
+- **Trim offset still moving at the end of its window.** The IF sink cascodes run in triode, and
+  through their gate-drain capacitance the IF common-mode step at LO start moved their 24 kohm
+  gate line, which then drifted the reading by up to 0.14 mV a ns. The line now has 5.4 pF under
+  12 kohm. A smaller part of the settling is the quad base level following the quad load's
+  centre while the tail loop recovers from the LO start; it is largest in draws with a large
+  untrimmed offset (0.11 mV in two of the 24 sessions).
+- **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
+  reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
+  with their collectors near 0.2 V while disabled, and the disabled operating point at the fast
+  corner and 125 C failed once. At a W/L of 3 the collectors sit between 0.8 and 1.1 V.
 - **Convergence options set for every bench.** With reltol 1e-4, rshunt and gmin set for the whole
   configuration, every run paid the tight tolerance. Without any of them the operating point
   failed at the fast corner and 125 C in conversion, if_path and headroom, and the enable edge
