@@ -87,9 +87,11 @@ xrht vbt vss vss rppd w=2u l=62u
 * in impedance, so the tails' own base-current 1/f noise stays below their shot noise. Both
 * tails share this line, and its noise is common to the two IF sides. The base line's own pole
 * (the helper's emitter against cbt and the tail bases) sits near 250 MHz, and with a 1.35 pF
-* dominant capacitor the loop rang there for several ns whenever the LO started. 8.4 pF puts its
-* unity gain well below that pole.
-xcctr ctr vss cap_cmim w=75u l=75u
+* dominant capacitor the loop rang there for several ns whenever the LO started. 8.4 pF stopped
+* the ringing, but the loop then took over 10 ns to recover from the LO start, and the quad base
+* level, which follows the quad load, carried that into the trim's offset reading. 3.75 pF
+* recovers within the trim's 5 ns run without ringing.
+xcctr ctr vss cap_cmim w=50u l=50u
 xcbt vbt vss cap_cmim w=30u l=30u
 
 * quad tails, 4 mA each

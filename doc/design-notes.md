@@ -100,9 +100,9 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   the step on the quad emitters coupled into the base line and the tails rang, so the quad
   collectors' common mode moved by 60 mV and the IF offset by up to 1 mV, and at codes far from 32
   by several mV, for 6 ns and more. The trim's 3 ns runs read those offsets far from settled. The
-  dominant capacitor is now 8.4 pF, the ringing is gone, and the offset settles within a few
-  hundredths of a mV 3.5 ns after the LO starts. The trim runs 5 ns and reads the last 60 LO
-  periods.
+  dominant capacitor became 8.4 pF, the ringing was gone, and the offset settled within a few
+  hundredths of a mV 3.5 ns after the LO started. The trim runs 5 ns and reads the last 60 LO
+  periods. The capacitor is 3.75 pF now (see the trim settling note below).
 
 ## Core layout
 
@@ -216,9 +216,11 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 - **Trim offset still moving at the end of its window.** The IF sink cascodes run in triode, and
   through their gate-drain capacitance the IF common-mode step at LO start moved their 24 kohm
   gate line, which then drifted the reading by up to 0.14 mV a ns. The line now has 5.4 pF under
-  12 kohm. A smaller part of the settling is the quad base level following the quad load's
-  centre while the tail loop recovers from the LO start; it is largest in draws with a large
-  untrimmed offset (0.11 mV in two of the 24 sessions).
+  12 kohm. The rest came from the tail bias loop, which with its 8.4 pF took over 10 ns to
+  recover from the LO start. The quad base level now follows the quad load's centre, so that
+  recovery reached the offset, most in draws with a large untrimmed offset (0.11 mV between the
+  last two windows in two of the 24 sessions). With 3.75 pF the loop recovers within the 5 ns
+  run, and those two draws read 0.04 and 0.06 mV.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
   with their collectors near 0.2 V while disabled, and the disabled operating point at the fast
