@@ -87,11 +87,12 @@ xrht vbt vss vss rppd w=2u l=62u
 * in impedance, so the tails' own base-current 1/f noise stays below their shot noise. Both
 * tails share this line, and its noise is common to the two IF sides. The base line's own pole
 * (the helper's emitter against cbt and the tail bases) sits near 250 MHz, and with a 1.35 pF
-* dominant capacitor the loop rang there for several ns whenever the LO started. 8.4 pF stopped
-* the ringing, but the loop then took over 10 ns to recover from the LO start, and the quad base
-* level, which follows the quad load, carried that into the trim's offset reading. 3.75 pF
-* recovers within the trim's 5 ns run without ringing.
-xcctr ctr vss cap_cmim w=50u l=50u
+* dominant capacitor the loop rang there for several ns whenever the LO started. 8.4 pF alone
+* stopped the ringing but was slow to recover from the LO start, and 3.75 pF alone rang again at
+* -40 C. The 300 ohm in series puts a zero near 60 MHz, so by a hand estimate the loop crosses over
+* at 100 to 200 MHz with its phase held up, and the 8.4 pF still sets the gain at 1 kHz.
+xrcz ctr ctrz vss rppd w=4u l=4.5u
+xcctr ctrz vss cap_cmim w=75u l=75u
 xcbt vbt vss cap_cmim w=30u l=30u
 
 * quad tails, 4 mA each

@@ -23,7 +23,9 @@ cycles (5.1 us) later, well after the bias has settled. A code written while en 
 ready falls as soon as en falls, and any low level on en, however short, restarts the sequence with
 the code present at the rising edge. The tester trims the channel in three steps: it measures the
 output offset at code 32 and at a second code, which gives the DAC step, picks the code that cancels
-the offset, and verifies it.
+the offset, and verifies it. Most of the offset comes from Vbe mismatch and grows with absolute
+temperature, and so does the DAC current, so the code found at 27 C keeps the offset within a few mV
+from -40 to 125 C (the offset drift row below).
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -64,7 +66,7 @@ howler_ctrl (rtl/howler_ctrl.sv) drives those pins.
 | mixer (drawn) | quad of 4 x 4 npn13G2 units in interleaved common-centroid pairs, split rppd load (70 ohm shared, 40 ohm a side, collectors 0.72 V below vcc), 150 fF LO filter a side | 8 mA from the tails, 0.9 mA for the quad base divider |
 | if_amp (drawn) | differential pair of 8 npn13G2 units a side, 50 ohm rppd degeneration, 355 ohm rppd loads, emitter followers of 16 units a side, sinks of 25 units each under hv nMOS cascodes, about 13 dB | 2.5 + 2 x 2.5 mA |
 | trim_dac (drawn) | 63 sg13_hv nMOS unit sinks of 6 uA, each its own instance, plus one fixed unit, hv steering pairs on the IF pair emitters | 0.39 mA |
-| bias | beta-helped reference, hv steering of the enable with a 0.1% trickle, hv pMOS sourced branches, hv nMOS sunk branches, the two 4 mA quad tails, a separate degenerated branch for the DAC reference, the beta helpers' rail of two diode drops and the cascode gate level | 1.8 mA |
+| bias | beta-helped reference, hv steering of the enable with a 0.1% trickle, hv pMOS sourced branches, hv nMOS sunk branches, the two 4 mA quad tails, a separate degenerated branch for the DAC reference whose current follows absolute temperature (VT ln 32 over rppd), the beta helpers' rail of two diode drops and the cascode gate level | 1.8 mA |
 | level_shift | lv inverter, hv cross-coupled pair with weak keepers, hv output inverters (seven copies) | |
 | howler_ctrl | enable synchroniser cleared by en, code register, 256-cycle settling count, in sg13g2 standard cells at 1.2 V | |
 

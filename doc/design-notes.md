@@ -102,7 +102,7 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   by several mV, for 6 ns and more. The trim's 3 ns runs read those offsets far from settled. The
   dominant capacitor became 8.4 pF, the ringing was gone, and the offset settled within a few
   hundredths of a mV 3.5 ns after the LO started. The trim runs 5 ns and reads the last 60 LO
-  periods. The capacitor is 3.75 pF now (see the trim settling note below).
+  periods. The capacitor has a series resistor now (see the trim settling note below).
 
 ## Core layout
 
@@ -219,8 +219,10 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   12 kohm. The rest came from the tail bias loop, which with its 8.4 pF took over 10 ns to
   recover from the LO start. The quad base level now follows the quad load's centre, so that
   recovery reached the offset, most in draws with a large untrimmed offset (0.11 mV between the
-  last two windows in two of the 24 sessions). With 3.75 pF the loop recovers within the 5 ns
-  run, and those two draws read 0.04 and 0.06 mV.
+  last two windows in two of the 24 sessions). 3.75 pF alone moved those two draws to 0.04 and
+  0.06 mV, but the loop then rang at about 200 MHz at -40 C and another draw read 0.13 mV. The
+  8.4 pF now has 300 ohm in series, a zero near 60 MHz that keeps the phase up where the loop
+  crosses over.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
   with their collectors near 0.2 V while disabled, and the disabled operating point at the fast
