@@ -23,41 +23,43 @@ the output offset once on the production tester.
 The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS.
 Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
 as schematics. The figures below are the worst over the corners, temperatures and samples that each
-row runs, from the runs of `.ci/run` on clean clones at commits 88ea4cc and 76d0100 (the later
-one changed only comments and documents, and both gave the same figures), which ran `signoff run`
-on both configurations. Stretch rows gate nothing. Open rows, and the parts not built yet, are in
+row runs, from the run of `.ci/run` on a clean clone at commit 73b7fb1, which ran `signoff run` on
+both configurations. Stretch rows gate nothing. Open rows, and the parts not built yet, are in
 signoff/pending.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 21.46 dB | slow, 125 C | extracted core |
-| Conversion gain of the whole macro with its logic | at least 15 dB | 25.44 dB (conversion bench 25.44 dB) | tt | extracted core |
-| Power | at most 125 mW | 107.5 mW | tt | extracted core |
-| LNA S11, 59 to 63 GHz | at most -10 dB | -14.3 dB | fast, -40 C | schematic |
+| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 21.34 dB | slow, 125 C | extracted core |
+| Conversion gain of the whole macro with its logic | at least 15 dB | 25.41 dB (conversion bench 25.41 dB) | tt | extracted core |
+| Power | at most 125 mW | 108.5 mW | tt | extracted core |
+| LNA S11, 59 to 63 GHz | at most -10 dB | -14.7 dB | fast, -40 C | schematic |
 | LNA and balun stability mu, 1 to 150 GHz, with the real tails | at least 1 | 1.027 | fast, -40 C | schematic |
-| LNA noise figure at 61 GHz | at most 8 dB | 7.28 dB | slow, 125 C | schematic |
-| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.57 nV/rtHz | slow, 125 C | extracted core |
-| IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.57 nV/rtHz | slow, 125 C | extracted core |
-| IF bandwidth | at least 1 GHz | 1.39 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.26 mV | slow, sample 4 | extracted core |
-| Trim range beyond the untrimmed offset | at least 25% | 240% | slow, sample 1 | extracted core |
-| Offset drift with the code held | at most 15 mV | 10.54 mV | slow, sample 1 | extracted core |
-| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.381 V | fast | extracted core |
-| Vce at 2.625 V, enabled | at most 1.6 V | 1.527 V | fast, 125 C | extracted core |
-| Vce at 2.625 V, disabled | at most 1.6 V | 1.464 V | slow, 125 C | extracted core |
-| Vce through both enable edges, 2.625 V (open) | at most 1.6 V | 2.50 to 2.52 V at -40 C and at slow, 125 C; no value at tt and fast, 125 C | | extracted core |
-| Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.20 us | fast | extracted core |
+| LNA noise figure at 61 GHz | at most 8 dB | 7.10 dB | slow, 125 C | schematic |
+| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
+| IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
+| IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.46 mV | slow, sample 7 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 399% | slow, sample 6 | extracted core |
+| Offset drift with the code held | at most 15 mV | 5.45 mV | slow, sample 2 | extracted core |
+| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
+| Vce at 2.625 V, enabled | at most 1.6 V | 1.514 V | slow, -40 C | extracted core |
+| Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
+| Vce through both enable edges, 2.625 V | at most 1.6 V | 1.528 V | slow, 125 C | extracted core |
+| Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.05 us | fast | extracted core |
 | Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |
 | Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | |
-| Core DRC errors, LVS | 0, match | 0, match (276 x 470 um) | | drawn core |
+| Core DRC errors, LVS | 0, match | 0, match (276 x 465 um) | | drawn core |
 | Model against transistors | at most 1 dB | not built (open) | | |
-| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.70 dB | tt | extracted core |
-| Input P1dB (stretch) | at least -35 dBm | -17.6 dBm | tt, 27 C | extracted core |
+| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.72 dB | tt | extracted core |
+| Input P1dB (stretch) | at least -35 dBm | -17.2 dBm | tt, 27 C | extracted core |
 
-The disabled channel draws 1.20 to 1.35 mA from vcc, and its IF pins sit at 1.81 to 2.00 V, about 200 uA into each 10 kohm load (enable_edges bench,
-2.625 V). Crossed corners (slow with the high supply, fast with the low supply, passives against
-transistors) were run once outside CI, and nothing failed there: doc/crossed-corners.md has the
-figures and the commands.
+The disabled channel draws 3.25 to 4.07 mA from vcc, and its IF pins sit at 1.81 to 2.02 V, about
+200 uA into each 10 kohm load (enable_edges bench, 2.625 V). The trim reads each offset in the last
+60 LO periods of a 5 ns run. In 21 of the 24 sessions the reading moved by less than 0.1 mV from the
+60 periods before, and in three it moved by 0.13 to 0.14 mV (settle_mv), so those readings are not
+settled to 0.1 mV. Crossed corners (slow with the high supply, fast with the low supply, passives
+against transistors) were run once outside CI, and nothing failed there: doc/crossed-corners.md
+has the figures and the commands.
 
 ## Set-up
 
@@ -81,27 +83,27 @@ signoff/howler_rx.toml in `SIGNOFF OPEN`.
 ## Run time
 
 CPU time of one run of each bench on this machine (one ngspice thread a run), and how many runs
-one CI run makes. The times come from single-bench runs on the extracted core while designing,
-except the trim's, which each session prints (the CI run's range is given). One CI run adds up to
-about 210 CPU-minutes, most of it in the 24 trim sessions, and `make test` took 1908 s and 2310 s of wall time
-on 8 cores in the two runs above.
+one CI run makes. The times come from single-bench runs at tt on commit 73b7fb1 with the extracted
+core (`/usr/bin/time` around `signoff sim`, divided by the runs), except the trim's, which each
+session prints (the CI run's range is given). One CI run adds up to about 190 CPU-minutes, most of
+it in the 24 trim sessions, and `make test` took 1657 s of wall time on 8 cores in the run above.
 
 | Bench | CPU a run | Runs in CI | What a run covers |
 |---|---|---|---|
-| conversion | 91 s | 9 | one corner and temperature, 5 ns at 0.5 ps |
-| system | 350 s | 1 | 5.6 us of the macro with howler_ctrl co-simulated |
-| headroom | 80 s | 15 | one supply, temperature and enable state |
-| startup | 22 s | 3 | 8 us with one enable edge |
-| enable_edges | 33 s | 6 | 8 us with two enable edges |
-| lna_sp | 17 s | 18 | three temperatures at one corner is 50 s; 9 runs more for the LNA fault |
-| lna_noise | 9 s | 9 | |
-| if_path | 32 s | 9 | |
-| trim | 324 to 392 s | 24 | one session, seven 5 ns LO runs |
-| p1db | 430 s | 1 | five input powers |
-| rx_noise | 138 s | 1 | |
+| conversion | 101 s | 9 | one corner and temperature, 5 ns at 0.5 ps |
+| system | 431 s | 1 | 5.6 us of the macro with howler_ctrl co-simulated |
+| headroom | 45 s | 15 | one supply, temperature and enable state |
+| startup | 19 s | 3 | 8 us with one enable edge |
+| enable_edges | 30 s | 6 | 8 us with two enable edges |
+| lna_sp | 22 s | 18 | 9 runs more for the LNA fault |
+| lna_noise | 6 s | 9 | |
+| if_path | 18 s | 9 | |
+| trim | 306 to 392 s | 24 | one session, seven 5 ns LO runs |
+| p1db | 396 s | 1 | five input powers |
+| rx_noise | 148 s | 1 | |
 | logic | under 1 s | 2 | one more for the enable fault |
 | flow | 33 s | 1 | with two cores |
-| core_noise | 44 s | 9 | howler_core configuration |
+| core_noise | 26 s | 9 | howler_core configuration |
 | core DRC, LVS, extraction | 9 s | 2 | one more for the layout fault |
 
 ## Layout of the repository

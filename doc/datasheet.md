@@ -11,7 +11,7 @@ the IF pair, so the correction passes through the same gain as an input offset.
 
 The core (quad, IF amplifier and trim DAC) is drawn, and every figure of a row that holds the core
 comes from its extraction (capacitance only) with the other blocks as schematics. The figures name
-the run that made them: CI is the run of `.ci/run` on a clean clone at commit 88ea4cc, which ran
+the run that made them: CI is the run of `.ci/run` on a clean clone at commit 73b7fb1, which ran
 `signoff run` on signoff/howler_core.toml and signoff/howler_rx.toml, and single-bench runs are
 `signoff sim signoff/howler_rx.toml BENCH` as named.
 
@@ -50,7 +50,10 @@ bases sit at a fixed 0.775 of vcc, which suits the cascodes at full current and 
 them at their trickle. The LO follower sinks are hv nMOS. hv nMOS cascodes with their gates at 0.78
 of vcc sit over the IF sinks and the LNA's 500 uA mirror devices. Every beta helper's collector is
 on a rail of two diode drops, and a diode in series with each reference's collector takes back the
-helper's Vbe. DISABLED_FIGURES
+helper's Vbe. Disabled at 2.625 V the channel draws 3.25 to 4.07 mA from vcc, most of it in the
+helper rail, the quad base divider, the cascode level dividers and the DAC reference's always-on
+diode, and the IF pins sit at 1.81 to 2.02 V, which drives about 200 uA into each 10 kohm load
+(enable_edges bench, tt, slow and fast, CI).
 
 In the netlist the macro is split in two: howler_rx (spice/howler_rx.sp) holds every analog block
 and takes the code and the bias enable at 1.2 V through kit buffers and level shifters, and
@@ -78,29 +81,29 @@ and balun as schematics, loaded by the extracted core.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 21.46 dB | slow, 125 C | extracted core |
-| Conversion gain of the whole macro with its logic | at least 15 dB | 25.44 dB (conversion bench 25.44 dB) | tt | extracted core |
-| Power | at most 125 mW | 107.5 mW | tt | extracted core |
-| LNA S11, 59 to 63 GHz | at most -10 dB | -14.3 dB | fast, -40 C | schematic |
+| Conversion gain, 61 GHz at -50 dBm, LO 60.5 GHz at 0 dBm | at least 15 dB | 21.34 dB | slow, 125 C | extracted core |
+| Conversion gain of the whole macro with its logic | at least 15 dB | 25.41 dB (conversion bench 25.41 dB) | tt | extracted core |
+| Power | at most 125 mW | 108.5 mW | tt | extracted core |
+| LNA S11, 59 to 63 GHz | at most -10 dB | -14.7 dB | fast, -40 C | schematic |
 | LNA and balun stability mu, 1 to 150 GHz, with the real tails | at least 1 | 1.027 | fast, -40 C | schematic |
-| LNA noise figure at 61 GHz | at most 8 dB | 7.28 dB | slow, 125 C | schematic |
-| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.57 nV/rtHz | slow, 125 C | extracted core |
-| IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.57 nV/rtHz | slow, 125 C | extracted core |
-| IF bandwidth | at least 1 GHz | 1.39 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.26 mV | slow, sample 4 | extracted core |
-| Trim range beyond the untrimmed offset | at least 25% | 240% | slow, sample 1 | extracted core |
-| Offset drift with the code held | at most 15 mV | 10.54 mV | slow, sample 1 | extracted core |
-| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.381 V | fast | extracted core |
-| Vce at 2.625 V, enabled | at most 1.6 V | 1.527 V | fast, 125 C | extracted core |
-| Vce at 2.625 V, disabled | at most 1.6 V | 1.464 V | slow, 125 C | extracted core |
-| Vce through both enable edges, 2.625 V (open) | at most 1.6 V | 2.50 to 2.52 V at -40 C and at slow, 125 C; no value at tt and fast, 125 C | | extracted core |
-| Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.20 us | fast | extracted core |
+| LNA noise figure at 61 GHz | at most 8 dB | 7.10 dB | slow, 125 C | schematic |
+| IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
+| IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
+| IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.46 mV | slow, sample 7 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 399% | slow, sample 6 | extracted core |
+| Offset drift with the code held | at most 15 mV | 5.45 mV | slow, sample 2 | extracted core |
+| Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
+| Vce at 2.625 V, enabled | at most 1.6 V | 1.514 V | slow, -40 C | extracted core |
+| Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
+| Vce through both enable edges, 2.625 V | at most 1.6 V | 1.528 V | slow, 125 C | extracted core |
+| Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.05 us | fast | extracted core |
 | Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |
 | Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | |
-| Core DRC errors, LVS | 0, match | 0, match (276 x 470 um) | | drawn core |
+| Core DRC errors, LVS | 0, match | 0, match (276 x 465 um) | | drawn core |
 | Model against transistors | at most 1 dB | not built (open) | | |
-| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.70 dB | tt | extracted core |
-| Input P1dB (stretch) | at least -35 dBm | -17.6 dBm | tt, 27 C | extracted core |
+| DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.72 dB | tt | extracted core |
+| Input P1dB (stretch) | at least -35 dBm | -17.2 dBm | tt, 27 C | extracted core |
 
 The noise figure is a cascade estimate: ngspice has no periodic noise analysis, so the IF path is
 run in .noise with the LO held at a peak, and its noise is counted unchopped. The IF input noise is
@@ -109,19 +112,19 @@ estimated the same way, as the worst of trim codes 0, 32 and 63.
 ## Noise budget at 1 kHz
 
 The IF input noise is set at the slow corner and 125 C, where the HBT current gain is lowest. The
-.noise runs of if_path and core_noise give 16.57 nV/rtHz there on the extracted core (CI), with the
+.noise runs of if_path and core_noise give 16.98 nV/rtHz there on the extracted core (CI), with the
 real tails and bias in the loop. They hold the LO at one peak, so they miss one term: the quad's
 base-current 1/f noise at the LO port (through the LO buffer's 560 ohm base feeds), which switching
 turns into IF noise through the mismatch of the two tails. We carry it as an estimate, not a
 simulation: about 3 nV/rtHz at one sigma of tail mismatch and 9 nV/rtHz at three sigma at the slow
-corner and 125 C. Added in power it gives 16.8 and 18.9 nV/rtHz, both under the 20 nV/rtHz limit.
+corner and 125 C. Added in power it gives 17.2 and 19.2 nV/rtHz, both under the 20 nV/rtHz limit.
 
 | Term | nV/rtHz at 1 kHz | Source |
 |---|---|---|
-| IF path with the LO at its peak, worst code | 16.57 | if_path and core_noise, .noise, slow, 125 C (CI) |
+| IF path with the LO at its peak, worst code | 16.98 | if_path and core_noise, .noise, slow, 125 C (CI) |
 | LO-port 1/f through tail mismatch, one sigma | 3 | estimate |
 | LO-port 1/f through tail mismatch, three sigma | 9 | estimate |
-| Total at three sigma | 18.9 | sum in power |
+| Total at three sigma | 19.2 | sum in power |
 
 ## Curves
 
@@ -132,13 +135,13 @@ corner and 125 C. Added in power it gives 16.8 and 18.9 nV/rtHz, both under the 
 ![Compression at tt](compression.png)
 
 The plots are made by doc/plots.py (`make plots`, or `python3 doc/plots.py build/signoff/howler_rx`
-after a whole run) from the benches at tt and 27 C, here from the CI run at commit 88ea4cc.
+after a whole run) from the benches at tt and 27 C, here from the CI run at commit 73b7fb1.
 
 ## Core layout
 
 ![Core layout](core_layout.png)
 
-The core is 276 x 470 um. The quad sits under the RF and LO ports at the top edge with the LO filter
+The core is 276 x 465 um. The quad sits under the RF and LO ports at the top edge with the LO filter
 MIMs beside it, the mixer loads, the IF pair, its degeneration and the DAC follow down the axis,
 and the followers, IF loads and sinks fill two mirrored side columns. Every matched array is
 centred on the axis, with both sides' units on both halves. `make gds` builds it from
@@ -151,6 +154,12 @@ layout/howler_core.py and `make layout-plot` draws the picture.
   disconnect its own inputs.
 - The baseband model, and with it the 1 s Doppler record and its SNR, is not built yet. The trim
   picks its code from the measured offset and DAC step instead of a search on the model.
+- The trim reads each offset in the last 60 LO periods of a 5 ns run. In three of the 24 CI
+  sessions that reading still moved by 0.13 to 0.14 mV against the 60 periods before, so it is
+  not settled to 0.1 mV there. Bias nodes that settle slowly after the LO starts cause it. The
+  tail bias loop and the quad base level were found to take part, and the rest was not traced.
+  The trimmed offsets (1.46 mV worst) are far enough under the 4 mV limit that this does not
+  decide the row.
 - The whole receiver's operating point fails a plain Newton start for a few percent of mismatch
   draws and conditions. The trim tries such a point again with other convergence options, and
   every one of the 24 sessions converged in CI.

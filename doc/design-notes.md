@@ -213,16 +213,18 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   temperature, while the DAC current was flat, so about 40% of every correction came back as
   drift. The DAC reference is now a Vbe-difference current (VT ln 32 across an rppd resistor),
   about three quarters of a pure PTAT slope. The worst drift over the 24 draws fell to 5 mV.
-- **Trim offset still moving at the end of its window.** The IF sink cascodes run in triode, and
-  through their gate-drain capacitance the IF common-mode step at LO start moved their 24 kohm
-  gate line, which then drifted the reading by up to 0.14 mV a ns. The line now has 5.4 pF under
-  12 kohm. The rest came from the tail bias loop, which with its 8.4 pF took over 10 ns to
-  recover from the LO start. The quad base level now follows the quad load's centre, so that
-  recovery reached the offset, most in draws with a large untrimmed offset (0.11 mV between the
-  last two windows in two of the 24 sessions). 3.75 pF alone moved those two draws to 0.04 and
-  0.06 mV, but the loop then rang at about 200 MHz at -40 C and another draw read 0.13 mV. The
-  8.4 pF now has 300 ohm in series, a zero near 60 MHz that keeps the phase up where the loop
-  crosses over.
+- **Trim offset still moving at the end of its window (partly open).** After the enable-edge
+  rework up to four of the 24 sessions read more than 0.1 mV between the last two 60-period
+  windows (settle_mv). Two causes were found. The IF sink cascodes run in triode, and through
+  their gate-drain capacitance the IF common-mode step at LO start moved their 24 kohm gate line
+  by several mV within 2 ns (headroom bench); the line now has 5.4 pF under 12 kohm. The tail bias
+  loop with its 8.4 pF took over 10 ns to recover from the LO start, and the quad base level,
+  which now follows the quad load's centre, carried that into the offset. 3.75 pF alone brought
+  the two worst draws from 0.11 to 0.04 and 0.06 mV, but the loop rang at about 200 MHz at -40 C
+  and another draw read 0.13 mV, so the 8.4 pF now has 300 ohm in series, a zero near 60 MHz.
+  Every netlist change redraws the mismatch samples, so these runs compare different draws. In
+  the CI run at 73b7fb1 three sessions still read 0.13 to 0.14 mV, with a steady ramp of about
+  0.13 mV a ns at every code in those draws. Its source was not traced.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
   with their collectors near 0.2 V while disabled, and the disabled operating point at the fast
