@@ -156,10 +156,9 @@ layout/howler_core.py and `make layout-plot` draws the picture.
   picks its code from the measured offset and DAC step instead of a search on the model.
 - The trim reads each offset in the last 60 LO periods of a 5 ns run. In three of the 24 CI
   sessions that reading still moved by 0.13 to 0.14 mV against the 60 periods before, so it is
-  not settled to 0.1 mV there. Bias nodes that settle slowly after the LO starts cause it. The
-  tail bias loop and the quad base level were found to take part, and the rest was not traced.
-  The trimmed offsets (1.46 mV worst) are far enough under the 4 mV limit that this does not
-  decide the row.
+  not settled to 0.1 mV there. The reading ramps by about 0.11 mV a ns after the LO starts in
+  those draws, and its source is not found yet (see doc/design-notes.md). The trimmed offsets
+  (1.46 mV worst) are far enough under the 4 mV limit that this does not decide the row.
 - The whole receiver's operating point fails a plain Newton start for a few percent of mismatch
   draws and conditions. The trim tries such a point again with other convergence options, and
   every one of the 24 sessions converged in CI.

@@ -224,7 +224,10 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   and another draw read 0.13 mV, so the 8.4 pF now has 300 ohm in series, a zero near 60 MHz.
   Every netlist change redraws the mismatch samples, so these runs compare different draws. In
   the CI run at 73b7fb1 three sessions still read 0.13 to 0.14 mV, with a steady ramp of about
-  0.13 mV a ns at every code in those draws. Its source was not traced.
+  0.11 mV a ns at every code, which goes on to at least 9 ns. In the worst of those draws, holding
+  one node at a time with an ideal source (the cascode gate line, the LO termination, the quad base
+  level, the pMOS bias line, the helper rail) left the ramp unchanged to 0.01 mV, so its source is
+  not found yet, and the gate-line capacitor did not change this reading.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
   with their collectors near 0.2 V while disabled, and the disabled operating point at the fast
