@@ -120,9 +120,9 @@ xchr hrail vss cap_cmim w=20u l=20u
 * The hv nMOS in series with the LNA's 500 uA mirror devices and the IF sinks take this on
 * their gates. It lets them conduct fully at 2.375 V and stops their sources near 1.5 V when
 * the current is gone, so the HBTs under them stay under 1.6 V in every state. The IF sink
-* cascodes run in triode, and their gate-drain capacitance carried the IF output's common-mode
-* step at LO start onto this node, which drifted the trimmed offset by 0.14 mV a ns with 24 kohm
-* and no capacitor. 5.4 pF under 12 kohm keeps that step to a few mV, spread over about 65 ns.
+* cascodes run in triode, and their gate-drain capacitance carries the IF output's common-mode
+* step at LO start onto this node, 7 mV within 2 ns with 24 kohm and no capacitor. 5.4 pF under
+* 12 kohm keeps that step to about 1 mV.
 xrca vcc vcasc vss rppd w=0.5u l=30.5u
 xrcb vcasc vss vss rppd w=0.5u l=108u
 xcca vcasc vss cap_cmim w=60u l=60u

@@ -217,7 +217,8 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   rework up to four of the 24 sessions read more than 0.1 mV between the last two 60-period
   windows (settle_mv). Two causes were found. The IF sink cascodes run in triode, and through
   their gate-drain capacitance the IF common-mode step at LO start moved their 24 kohm gate line
-  by several mV within 2 ns (headroom bench); the line now has 5.4 pF under 12 kohm. The tail bias
+  by 7 mV within 2 ns (headroom bench); the line now has 5.4 pF under 12 kohm and moves by about
+  1 mV. The tail bias
   loop with its 8.4 pF took over 10 ns to recover from the LO start, and the quad base level,
   which now follows the quad load's centre, carried that into the offset. 3.75 pF alone brought
   the two worst draws from 0.11 to 0.04 and 0.06 mV, but the loop rang at about 200 MHz at -40 C
@@ -226,7 +227,7 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   the CI run at 73b7fb1 three sessions still read 0.13 to 0.14 mV, with a steady ramp of about
   0.11 mV a ns at every code, which goes on to at least 9 ns. In the worst of those draws, holding
   one node at a time with an ideal source (the cascode gate line, the LO termination, the quad base
-  level, the pMOS bias line, the helper rail) left the ramp unchanged to 0.01 mV, so its source is
+  level, the pMOS bias line, the helper rail) left the ramp unchanged to 0.03 mV, so its source is
   not found yet, and the gate-line capacitor did not change this reading.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
