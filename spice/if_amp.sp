@@ -162,9 +162,9 @@ XRSN esn vss vss rppd w=62.4u l=4.5u
 * With every branch at its trickle the pair emitters and the outputs float up to a Vbe below
 * vcc, and the sinks under them would see 2 V. These hv nMOS take the cascode gate level, so
 * their sources stop near 1.5 V when the current is gone, at either enable edge as while
-* disabled. At 2.5 mA, the slow corner, -40 C and 2.375 V they run in triode with about 0.15 V
-* across them, which the sinks' base-collector margin takes. At half this width the tail sink
-* was forward biased by 0.52 V there.
+* disabled. At 2.5 mA, the slow corner, -40 C and 2.375 V they take about 0.1 V (tail) and
+* 0.33 V (followers), which leaves the tail sink's base-collector junction forward biased by
+* 0.44 V there, against 0.52 V at half this width.
 XMHT tail vcasc tsink vss sg13_hv_nmos w=120u l=0.45u ng=12 as=40.8p ad=40.8p ps=256u pd=256u ; wide for the drop, at a common-mode node
 XMHP ifp vcasc fsp vss sg13_hv_nmos w=120u l=0.45u ng=12 as=40.8p ad=40.8p ps=256u pd=256u ; its drain adds about 120 fF to the 2 pF load
 XMHN ifn vcasc fsn vss sg13_hv_nmos w=120u l=0.45u ng=12 as=40.8p ad=40.8p ps=256u pd=256u ; as XMHP
