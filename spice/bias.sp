@@ -57,9 +57,9 @@ xmbtail ctr p vcc vcc sg13_hv_pmos w=42u l=2u ng=1 as=14.28e-12 ad=14.28e-12 ps=
 * the log term falls as the current rises. At 100 uA in xqa the reference added 0.35 nV/rtHz
 * more IF noise at the ends of the code. xqa is fed from the always-on trickle diode, so xq3
 * runs in both states as before.
-xmpa na c2 vcc vcc sg13_hv_pmos w=160u l=2u ng=4 as=54.4e-12 ad=54.4e-12 ps=322.8e-6 pd=322.8e-6
-xqa na na vss vss npn13G2 Nx=1
-xq3 c3 na e3 vss npn13G2 Nx=8
+xmpa na c2 vcc vcc sg13_hv_pmos w=160u l=2u ng=4 as=54.4e-12 ad=54.4e-12 ps=322.8e-6 pd=322.8e-6 ; four times xmpt, 400 uA
+xqa na na vss vss npn13G2 Nx=1   ; one unit at 400 uA against xq3's eight at 100 uA, a density ratio of 32
+xq3 c3 na e3 vss npn13G2 Nx=8   ; eight units, see xqa
 xr3 e3 vss vss rppd w=2u l=7.7u   ; trimmed for 20 uA in ibdac at 27 C
 xmen3 pdac en c3 vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
 xmdis3 vcc enb c3 vss sg13_hv_nmos w=6u l=2u ng=1 as=2.04e-12 ad=2.04e-12 ps=12.68e-6 pd=12.68e-6 ; as xmdis
@@ -112,9 +112,9 @@ xtb4 ctb vbt vss vss npn13G2 Nx=10
 * its line driven through both enable edges. About 0.9 mA at 2.5 V through 1 kohm, of which the
 * helpers take a few hundred uA.
 xrhr vcc hrail vss rppd w=4u l=14.8u
-xqhr1 hrail hrail hmid vss npn13G2 Nx=2
-xqhr2 hmid hmid vss vss npn13G2 Nx=2
-xchr hrail vss cap_cmim w=20u l=20u
+xqhr1 hrail hrail hmid vss npn13G2 Nx=2   ; two units for up to about 1.2 mA with the helpers at their trickle
+xqhr2 hmid hmid vss vss npn13G2 Nx=2   ; as xqhr1
+xchr hrail vss cap_cmim w=20u l=20u   ; 0.6 pF, holds the rail against the helpers' fast current steps
 
 * cascode gate level, 0.78 of vcc
 * The hv nMOS in series with the LNA's 500 uA mirror devices and the IF sinks take this on

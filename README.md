@@ -54,12 +54,12 @@ signoff/pending.
 | Input P1dB (stretch) | at least -35 dBm | -17.2 dBm | tt, 27 C | extracted core |
 
 The disabled channel draws 3.25 to 4.07 mA from vcc, and its IF pins sit at 1.81 to 2.02 V, about
-200 uA into each 10 kohm load (enable_edges bench, 2.625 V). The trim reads each offset in the last
-60 LO periods of a 5 ns run. In 21 of the 24 sessions the reading moved by less than 0.1 mV from the
-60 periods before, and in three it moved by 0.13 to 0.14 mV (settle_mv), so those readings are not
-settled to 0.1 mV. Crossed corners (slow with the high supply, fast with the low supply, passives
-against transistors) were run once outside CI, and nothing failed there: doc/crossed-corners.md
-has the figures and the commands.
+200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim reads each offset in the
+last 60 LO periods of a 5 ns run. In 21 of the 24 sessions the reading moved by less than 0.1 mV
+from the 60 periods before, and in three it moved by 0.13 to 0.14 mV (settle_mv), so those readings
+are not settled to 0.1 mV, which stands open in signoff/pending. Crossed corners (slow with the high
+supply, fast with the low supply, passives against transistors) were run once outside CI, and
+nothing failed there: doc/crossed-corners.md has the figures and the commands.
 
 ## Set-up
 

@@ -212,7 +212,12 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   and +16 mV at 125 C. The offset comes mostly from Vbe mismatch, which grows with absolute
   temperature, while the DAC current was flat, so about 40% of every correction came back as
   drift. The DAC reference is now a Vbe-difference current (VT ln 32 across an rppd resistor),
-  about three quarters of a pure PTAT slope. The worst drift over the 24 draws fell to 5 mV.
+  about three quarters of a pure PTAT slope. The worst drift over the 24 draws fell to 5 mV. With
+  100 uA in its diode the new reference added 0.7 nV/rtHz to the IF noise at codes 0 and 63 (slow
+  corner, 125 C), and at 400 uA it adds 0.35 nV/rtHz against the flat reference.
+- **DAC reference lost in an edit.** Rewriting the reference's comment deleted its four devices,
+  and the start-up bench stopped with "the IF output settles at -8E-05 V at code 0, too small to
+  time", because the DAC had no current. The devices were put back and the bench reads 1.05 us.
 - **Trim offset still moving at the end of its window (partly open).** After the enable-edge
   rework up to four of the 24 sessions read more than 0.1 mV between the last two 60-period
   windows (settle_mv). Two causes were found. The IF sink cascodes run in triode, and through
