@@ -61,6 +61,9 @@ howler_ctrl (rtl/howler_ctrl.sv) drives those pins.
 
 ## Blocks
 
+The currents are from a DC operating point of the schematic at tt, 27 C and 2.5 V, with an ammeter
+in each block's supply (the LNA's second stage draws through the balun primary).
+
 | Block | Contents | Current at tt |
 |---|---|---|
 | lna | two npn13G2 cascodes (Nx=8 at 4 mA, Nx=10 at 5 mA) with inductive emitter degeneration, 140 pH base coil, tuned interstage with a loaded Q near 1.2, cascode bases at 0.775 of vcc, hv nMOS cascodes over the 500 uA mirror devices | 11.5 mA |
@@ -69,7 +72,7 @@ howler_ctrl (rtl/howler_ctrl.sv) drives those pins.
 | mixer (drawn) | quad of 4 x 4 npn13G2 units in interleaved common-centroid pairs, split rppd load (70 ohm shared, 40 ohm a side, collectors 0.72 V below vcc), 150 fF LO filter a side | 8 mA from the tails, 0.9 mA for the quad base divider |
 | if_amp (drawn) | differential pair of 8 npn13G2 units a side, 50 ohm rppd degeneration, 355 ohm rppd loads, emitter followers of 16 units a side, sinks of 25 units each under hv nMOS cascodes, about 13 dB | 2.5 + 2 x 2.5 mA |
 | trim_dac (drawn) | 63 sg13_hv nMOS unit sinks of 6 uA, each its own instance, plus one fixed unit, hv steering pairs on the IF pair emitters | 0.39 mA |
-| bias | beta-helped reference, hv steering of the enable with a 0.1% trickle, hv pMOS sourced branches, hv nMOS sunk branches, the two 4 mA quad tails, a separate degenerated branch for the DAC reference whose current follows absolute temperature (VT ln 32 over rppd), the beta helpers' rail of two diode drops and the cascode gate level | 1.8 mA |
+| bias | beta-helped reference, hv steering of the enable with a 0.1% trickle, hv pMOS sourced branches, hv nMOS sunk branches, the two 4 mA quad tails, a separate degenerated branch for the DAC reference whose current follows absolute temperature (VT ln 32 over rppd), the beta helpers' rail of two diode drops and the cascode gate level | 2.2 mA |
 | level_shift | lv inverter, hv cross-coupled pair with weak keepers, hv output inverters (seven copies) | |
 | howler_ctrl | enable synchroniser cleared by en, code register, 256-cycle settling count, in sg13g2 standard cells at 1.2 V | |
 
