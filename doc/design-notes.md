@@ -218,7 +218,7 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 - **DAC reference lost in an edit.** Rewriting the reference's comment deleted its four devices,
   and the start-up bench stopped with "the IF output settles at -8E-05 V at code 0, too small to
   time", because the DAC had no current. The devices were put back and the bench reads 1.05 us.
-- **Trim offset still moving at the end of its window (partly open).** After the enable-edge
+- **Trim offset still moving at the end of its window.** After the enable-edge
   rework up to four of the 24 sessions read more than 0.1 mV between the last two 60-period
   windows (settle_mv). Two causes were found. The IF sink cascodes run in triode, and through
   their gate-drain capacitance the IF common-mode step at LO start moved their 24 kohm gate line
@@ -232,8 +232,26 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   the CI run at 73b7fb1 three sessions still read 0.13 to 0.14 mV, with a steady ramp of about
   0.11 mV a ns at every code, which goes on to at least 9 ns. In the worst of those draws, holding
   one node at a time with an ideal source (the cascode gate line, the LO termination, the quad base
-  level, the pMOS bias line, the helper rail) left the ramp unchanged to 0.03 mV, so its source is
-  not found yet, and the gate-line capacitor did not change this reading.
+  level, the pMOS bias line, the helper rail) left the ramp unchanged to 0.03 mV.
+- **Trim reading drifted with the quad's self-heating.** The ramp above is thermal. Each npn13G2
+  has a thermal node behind rth and cth; for one unit the model's set-up gives 11.35 kK/W and
+  1 pF (showmod), 11 ns. From the operating point without the LO, each pair of the quad splits its
+  tail by the units' mismatch; with the LO running, by the switching duty. In slow sample 2 at mid
+  code the quad's units then moved by +0.11 to -0.32 K, and the IF offset followed with about
+  12 ns: 11.51 mV at 3 ns, 11.26 mV at 5 ns (the old reading), 9.95 mV at 40 ns, and 9.88 mV from
+  an exponential fitted to 10 to 40 ns (one ngspice run of 40 ns, outside CI). So the 5 ns
+  readings were up to about 1.4 mV from the steady offset that the chip trims against, which
+  the settling figure understated. Copies of the netlist with the self-heating switched off
+  (selft=0) in one block at a time located it: off in the quad's 16 units alone, the ramp fell
+  from -0.12 to under 0.002 mV a ns; off in the LO buffer, the bias block or the LNA, it stayed.
+  Fix, in the trim bench and not the circuit: at each new supply and temperature a 1.5 ns run
+  with the LO from the operating point gives each quad unit's mean dissipation, from which its
+  settled temperature follows (trim/howler_trim/thermal.py), and every run starts with the
+  quad's thermal nodes there (.ic). Slow sample 2 then read 9.98 mV at mid code, within 0.02 mV
+  of that from 2.5 to 5 ns, and its settle_mv fell from 0.137 to 0.012 mV. Over the eight slow
+  sessions (signoff sim, slow corner) settle_mv read 0.018 to 0.036 mV, and a reading at 3.5 ns
+  stayed within 0.015 mV of one at 4 ns, so the runs now end at 3.5 ns in place of 5 ns, which
+  pays for the five short runs.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
   with their collectors near 0.2 V while disabled, and the disabled operating point at the fast
