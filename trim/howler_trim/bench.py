@@ -10,17 +10,19 @@ from .session import Session
 from .thermal import driven_hbts, final_temperature, thermal_tau
 
 LO_HZ = 60.5e9
-# With the quad's temperatures preset (thermal.py) the offset read at 3.5 ns is within 0.015 mV
-# of the reading at 4 ns in every run of the eight slow-corner sessions; without the preset it
-# drifted by about 0.1 mV a ns for tens of ns. The default reltol of 1e-3 reads within 0.003 mV
-# of 1e-4 at a 1 ps step and costs 40% less.
+# With the quad's temperatures preset (thermal.py) the offset read at 3 ns is within 0.04 mV of
+# the reading at 3.5 ns in every run of the 24 CI sessions; without the preset it drifted by about
+# 0.1 mV a ns for tens of ns. The default reltol of 1e-3 reads within 0.003 mV of 1e-4 at a 1 ps
+# step and costs 40% less.
 STOP = 3.5e-9
 STEP = 1e-12
 # whole LO periods at the end of each run, and the same number before them for the settling figure
-WINDOW_PERIODS = 60
+# (0.049 mV at most over those 24 sessions with 40 periods, 0.094 mV with 60)
+WINDOW_PERIODS = 40
 # Run with the LO from the operating point at each new supply and temperature, whose last 60 LO
 # periods give the quad's dissipation. Its units carry their switched currents by 0.5 ns.
 PRESET_STOP = 1.5e-9
+THERMAL_PERIODS = 60
 # the core as the trim's circuit instantiates it, and the LO ports whose HBTs self-heat with the LO
 CORE, CORE_PATH, LO_PORTS = "howler_core", "xrx.xcore", ("lobp", "lobn")
 
@@ -154,7 +156,7 @@ class Trim:
         return read_wrdata(self.session.folder / name, len(vectors))
 
     def _final_k(self, time, rises, stop):
-        start = stop - WINDOW_PERIODS / LO_HZ
+        start = stop - THERMAL_PERIODS / LO_HZ
         return [final_temperature(time, rise, tau, start, stop) for rise, tau in zip(rises, self.tau)]
 
     def preset_k(self, code, vdd, temp):
