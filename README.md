@@ -23,7 +23,7 @@ the output offset once on the production tester.
 The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS.
 Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
 as schematics. The figures below are the worst over the corners, temperatures and samples that each
-row runs, from the run of `.ci/run` on a clean clone at commit 73b7fb1, which ran `signoff run` on
+row runs, from the run of `.ci/run` on a clean clone at commit 9efda0e, which ran `signoff run` on
 both configurations. Stretch rows gate nothing. Open rows, and the parts not built yet, are in
 signoff/pending.
 
@@ -38,9 +38,9 @@ signoff/pending.
 | IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.46 mV | slow, sample 7 | extracted core |
-| Trim range beyond the untrimmed offset | at least 25% | 399% | slow, sample 6 | extracted core |
-| Offset drift with the code held | at most 15 mV | 5.45 mV | slow, sample 2 | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.43 mV | slow, sample 1 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 414% | slow, sample 6 | extracted core |
+| Offset drift with the code held | at most 15 mV | 6.06 mV | slow, sample 2 | extracted core |
 | Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
 | Vce at 2.625 V, enabled | at most 1.6 V | 1.514 V | slow, -40 C | extracted core |
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
@@ -54,10 +54,11 @@ signoff/pending.
 | Input P1dB (stretch) | at least -35 dBm | -17.2 dBm | tt, 27 C | extracted core |
 
 The disabled channel draws 3.25 to 4.07 mA from vcc, and its IF pins sit at 1.81 to 2.02 V, about
-200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim reads each offset in the
-last 60 LO periods of a 5 ns run. In 21 of the 24 sessions the reading moved by less than 0.1 mV
-from the 60 periods before, and in three it moved by 0.13 to 0.14 mV (settle_mv), so those readings
-are not settled to 0.1 mV, which stands open in signoff/pending. Crossed corners (slow with the high
+200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim starts each run with the
+quad's thermal nodes at the temperature that the LO settles them at (trim/howler_trim/thermal.py),
+and reads each offset in the last 40 LO periods of a 3.5 ns run. Over the 24 sessions the reading
+moved by 0.012 to 0.049 mV from the 40 periods before (settle_mv), and the preset temperatures
+were within 0.034 K of those that each run settled at. Crossed corners (slow with the high
 supply, fast with the low supply, passives against transistors) were run once outside CI, and
 nothing failed there: doc/crossed-corners.md has the figures and the commands.
 
@@ -82,11 +83,13 @@ signoff/howler_rx.toml in `SIGNOFF OPEN`.
 
 ## Run time
 
-CPU time of one run of each bench on this machine (one ngspice thread a run), and how many runs
-one CI run makes. The times come from single-bench runs at tt on commit 73b7fb1 with the extracted
-core (`/usr/bin/time` around `signoff sim`, divided by the runs), except the trim's, which each
-session prints (the CI run's range is given). One CI run adds up to about 190 CPU-minutes, most of
-it in the 24 trim sessions, and `make test` took 1657 s of wall time on 8 cores in the run above.
+CPU time of one run of each bench (one ngspice thread a run), and how many runs one CI run makes.
+The times come from single-bench runs at tt on commit 73b7fb1 with the extracted core
+(`/usr/bin/time` around `signoff sim`, divided by the runs), on the machine of that session, where
+`make test` took 1657 s of wall time on 8 cores. The machine of the run at 9efda0e is slower:
+there the conversion bench at tt took 161 s in place of 101 s alone, a trim session 758 to 883 s
+with eight beside it (the CI run's range; 617 s of wall time alone, outside CI), and `make test` 3854 s of wall time
+on 8 cores, over the 45 minutes aimed at. Most of a CI run is in the 24 trim sessions.
 
 | Bench | CPU a run | Runs in CI | What a run covers |
 |---|---|---|---|
@@ -98,7 +101,7 @@ it in the 24 trim sessions, and `make test` took 1657 s of wall time on 8 cores 
 | lna_sp | 22 s | 18 | 9 runs more for the LNA fault |
 | lna_noise | 6 s | 9 | |
 | if_path | 18 s | 9 | |
-| trim | 306 to 392 s | 24 | one session, seven 5 ns LO runs |
+| trim | 306 to 392 s | 24 | one session, at 73b7fb1 seven 5 ns LO runs; now five operating points with 1.5 ns LO runs and seven 3.5 ns LO runs, at the same cost (617 s against 625 s of wall time for one session alone, side by side, outside CI on the slower machine) |
 | p1db | 396 s | 1 | five input powers |
 | rx_noise | 148 s | 1 | |
 | logic | under 1 s | 2 | one more for the enable fault |

@@ -11,7 +11,7 @@ the IF pair, so the correction passes through the same gain as an input offset.
 
 The core (quad, IF amplifier and trim DAC) is drawn, and every figure of a row that holds the core
 comes from its extraction (capacitance only) with the other blocks as schematics. The figures name
-the run that made them: CI is the run of `.ci/run` on a clean clone at commit 73b7fb1, which ran
+the run that made them: CI is the run of `.ci/run` on a clean clone at commit 9efda0e, which ran
 `signoff run` on signoff/howler_core.toml and signoff/howler_rx.toml, and single-bench runs are
 `signoff sim signoff/howler_rx.toml BENCH` as named.
 
@@ -93,9 +93,9 @@ and balun as schematics, loaded by the extracted core.
 | IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.46 mV | slow, sample 7 | extracted core |
-| Trim range beyond the untrimmed offset | at least 25% | 399% | slow, sample 6 | extracted core |
-| Offset drift with the code held | at most 15 mV | 5.45 mV | slow, sample 2 | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.43 mV | slow, sample 1 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 414% | slow, sample 6 | extracted core |
+| Offset drift with the code held | at most 15 mV | 6.06 mV | slow, sample 2 | extracted core |
 | Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
 | Vce at 2.625 V, enabled | at most 1.6 V | 1.514 V | slow, -40 C | extracted core |
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
@@ -157,11 +157,10 @@ layout/howler_core.py and `make layout-plot` draws the picture.
   disconnect its own inputs.
 - The baseband model, and with it the 1 s Doppler record and its SNR, is not built yet. The trim
   picks its code from the measured offset and DAC step instead of a search on the model.
-- The trim reads each offset in the last 60 LO periods of a 5 ns run. In three of the 24 CI
-  sessions that reading still moved by 0.13 to 0.14 mV against the 60 periods before, so it is
-  not settled to 0.1 mV there. The reading ramps by about 0.11 mV a ns after the LO starts in
-  those draws, and its source is not found yet (see doc/design-notes.md). The trimmed offsets
-  (1.46 mV worst) are far enough under the 4 mV limit that this does not decide the row.
+- The quad's units self-heat, and from an operating point without the LO their temperatures take
+  tens of ns to reach those with the LO running. The trim bench presets them from a short run
+  (trim/howler_trim/thermal.py); a bench that starts the LO from a plain operating point reads
+  offsets that drift by about 0.1 mV a ns for tens of ns (doc/design-notes.md).
 - The whole receiver's operating point fails a plain Newton start for a few percent of mismatch
   draws and conditions. The trim tries such a point again with other convergence options, and
   every one of the 24 sessions converged in CI.

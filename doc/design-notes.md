@@ -257,7 +257,7 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   16 at the fast corner, whose offset near -45 mV still creeps by about 0.08 mV a ns at 3 ns with
   the self-heating of the whole core switched off, so that creep is electrical. The same runs
   give 0.049 mV at most with 40-period windows, and the reading itself moves by 0.009 mV at
-  most, so the trim now reads 40 periods. A 2 ps step in the short runs cut a session by 17%,
+  most, so the trim now reads 40 periods; the CI run at 9efda0e read 0.012 to 0.049 mV. A 2 ps step in the short runs cut a session by 17%,
   but moved the preset temperatures by 0.05 K and the offsets by up to 0.03 mV, so they keep 1 ps.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
