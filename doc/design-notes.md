@@ -252,13 +252,20 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   sessions (signoff sim, slow corner) settle_mv read 0.018 to 0.036 mV, and a reading at 3.5 ns
   stayed within 0.015 mV of one at 4 ns, so the runs now end at 3.5 ns in place of 5 ns, which
   pays for the five short runs: for tt sample 1, run side by side on an idle machine outside CI,
-  a session took 617 s against 625 s before. In the first CI run with the preset, settle_mv read
+  a session took 617 s against 625 s of wall time before. In the first CI run with the preset, settle_mv read
   0.008 to 0.094 mV over the 24 sessions with 60-period windows, the highest in the runs at code
   16 at the fast corner, whose offset near -45 mV still creeps by about 0.08 mV a ns at 3 ns with
   the self-heating of the whole core switched off, so that creep is electrical. The same runs
   give 0.049 mV at most with 40-period windows, and the reading itself moves by 0.009 mV at
-  most, so the trim now reads 40 periods; the CI run at 9efda0e read 0.012 to 0.049 mV. A 2 ps step in the short runs cut a session by 17%,
-  but moved the preset temperatures by 0.05 K and the offsets by up to 0.03 mV, so they keep 1 ps.
+  most, so the trim now reads 40 periods; the CI run at 9efda0e read 0.012 to 0.049 mV. A 2 ps
+  step in the short runs cut a session by 17%, but moved the preset temperatures by 0.05 K and
+  the offsets by up to 0.03 mV, so they keep 1 ps.
+- **CI over its 45 minutes on a slower machine (open).** The clean-clone runs at 9efda0e and
+  3efaacd took 3854 s and 3981 s of make test, against 1657 s at 73b7fb1. The circuit and the
+  trim's cost did not change (617 s against 625 s of wall time for one session alone, with and
+  without the thermal preset); the machine did: the conversion bench alone took 161 s in place
+  of 101 s, and with eight sessions side by side a trim session took 758 to 883 s. The trim is
+  most of a CI run, so it needs fewer or shorter LO runs; not done yet.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
   with their collectors near 0.2 V while disabled, and the disabled operating point at the fast
