@@ -1,5 +1,5 @@
-* A core in two levels, as the schematic netlist has it: the quad's units inside a mixer whose
-* ports are renamed on the way down, a unit with its base elsewhere, and an HBT in another block.
+* A core in two levels, as the schematic netlist has it: HBTs inside a mixer whose ports are
+* renamed on the way down, inside another block, and in the core itself; one line continued.
 .subckt mixer vcc vss emp emn bp bn outp outn
 XA1 outp bp emp vss npn13G2 Nx=1
 XA2 outn bn emp vss npn13G2

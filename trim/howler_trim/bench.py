@@ -4,27 +4,41 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 from .measure import TrimError, read_wrdata, window_mean
 from .search import MID_CODE, drift_mv, pick_code, spare_pct
 from .session import Session
-from .thermal import driven_hbts, final_temperature, thermal_tau
+from .thermal import final_temperature, hbt_groups, thermal_tau
 
 LO_HZ = 60.5e9
-# With the quad's temperatures preset (thermal.py) the offset read at 3 ns is within 0.04 mV of
-# the reading at 3.5 ns in every run of the 24 CI sessions; without the preset it drifted by about
-# 0.1 mV a ns for tens of ns. The default reltol of 1e-3 reads within 0.003 mV of 1e-4 at a 1 ps
-# step and costs 40% less.
-STOP = 3.5e-9
+# Each run starts from an operating point without the LO. Its last 30 LO periods give the offset,
+# and the 30 before them the settling figure. With every HBT's temperature set in the run (below),
+# the offset read over 30 periods ending at 2.5 ns was within 0.009 mV of that ending at 2.75 ns
+# and moved by at most 0.019 mV from the 30 periods before, in four sessions (tt samples 1 and 2,
+# slow and fast sample 2); runs of 30 ns at mid code (tt and fast sample 2) read within 0.04 mV of
+# their value at 30 ns. A run at a code 16 steps from mid-scale rings for longer (0.11 mV between
+# windows at 2.75 ns in the CI run at 9efda0e), which is why the DAC step is not read with the LO.
+STOP = 2.5e-9
 STEP = 1e-12
-# whole LO periods at the end of each run, and the same number before them for the settling figure
-# (0.049 mV at most over those 24 sessions with 40 periods, 0.094 mV with 60)
-WINDOW_PERIODS = 40
-# Run with the LO from the operating point at each new supply and temperature, whose last 60 LO
-# periods give the quad's dissipation. Its units carry their switched currents by 0.5 ns.
-PRESET_STOP = 1.5e-9
-THERMAL_PERIODS = 60
-# the core as the trim's circuit instantiates it, and the LO ports whose HBTs self-heat with the LO
-CORE, CORE_PATH, LO_PORTS = "howler_core", "xrx.xcore", ("lobp", "lobn")
+WINDOW_PERIODS = 30
+# Every HBT's thermal node is set once in each run, by elements in the deck (thermal_lines): over
+# the ESTIMATE_PERIODS LO periods that end at SET_AT they estimate the temperature that each group
+# of units in parallel settles at with the LO running (thermal.py), and from SET_AT + HOLD_START a
+# 0.1 ohm switch holds each unit's node there for HOLD_LENGTH (0.1 ps against an Nx=1 unit's 1 pF).
+# The quad's units carry their switched currents by 0.5 ns. Setting the quad alone left readings
+# 0.04 to 0.28 mV from a 40 ns run's, from the other units' self-heating (doc/design-notes.md).
+SET_AT = 1.0e-9
+ESTIMATE_PERIODS = 30
+HOLD_START, HOLD_LENGTH = 5e-12, 20e-12
+# largest difference allowed between a temperature set in the run and the same estimate made here
+# from the run's waveform. The LO ripple on a unit's temperature, about 0.1 mK, taken at the
+# window's two ends a fraction of a picosecond apart, is multiplied by tau over the window (23
+# for an Nx=1 unit); the two estimates differed by up to 4 mK in the sessions run while this was
+# designed.
+SET_TOLERANCE_K = 10e-3
+# the receiver as the trim's circuit instantiates it
+TOP, TOP_PATH = "howler_rx", "xrx"
 
 # operating point options, tried in turn
 # The cold-start Newton of the whole receiver fails for a few percent of the mismatch draws and
@@ -78,14 +92,55 @@ def code_lines():
     return "\n".join(lines)
 
 
-def thermal_lines(nodes):
-    """A parameter and an initial condition for each thermal node, set before each run."""
-    lines = [f".param tq{index}=0" for index in range(len(nodes))]
-    lines += [f".ic v({node})={{tq{index}}}" for index, node in enumerate(nodes)]
+def steps(level, *times):
+    """A source that starts at level (0 or 1 V) and toggles at each time, with 1 ps edges centred
+    on it."""
+    points = [f"0 {level}"]
+    for time in times:
+        points += [f"{time - 0.5e-12:.6g} {level}", f"{time + 0.5e-12:.6g} {1 - level}"]
+        level = 1 - level
+    return f"pwl({' '.join(points)})"
+
+
+def thermal_lines(groups):
+    """Elements that set each HBT's thermal node, within the run, to the temperature it settles at.
+
+    Each unit k gets its start temperature ti<k> (a parameter set before each run, for .ic). Each
+    group g of units in parallel, whose temperatures stay within 0.1 mK of each other, gets one
+    estimate from its first unit n: tb<g> and te<g>, 1 pF that follow n through 1 S until the
+    window's start and end, then hold; tm<g>, n's mean over the window, on 1 mF times the window's
+    length (0.5 pF) fed 1 mA a volt while vtwin is high (held at 0 through 1 S before it); and the
+    estimate, the source vq<g> = tm + ta<g> * (te - tb), where ta<g> is the unit's thermal time
+    constant over the window's length (a parameter set from showmod). From SET_AT + HOLD_START a
+    switch of 0.1 ohm ties each unit's node to its group's vq for HOLD_LENGTH.
+    """
+    window = ESTIMATE_PERIODS / LO_HZ
+    start = SET_AT - window
+    hold = SET_AT + HOLD_START
+    lines = [f"vtkb tkb 0 {steps(1, start)}",
+             f"vtke tke 0 {steps(1, SET_AT)}",
+             f"vtwin twin 0 {steps(0, start, SET_AT)}",
+             f"vthset thset 0 {steps(0, hold, hold + HOLD_LENGTH)}",
+             ".model thswitch sw vt=0.5 vh=0 ron=0.1 roff=1e15"]
+    index = 0
+    for group, units in enumerate(groups):
+        node = units[0]
+        lines += [f".param ta{group}=0",
+                  f"btb{group} 0 tb{group} i=v(tkb)*(v({node})-v(tb{group}))",
+                  f"ctb{group} tb{group} 0 1p",
+                  f"bte{group} 0 te{group} i=v(tke)*(v({node})-v(te{group}))",
+                  f"cte{group} te{group} 0 1p",
+                  f"btm{group} 0 tm{group} i=1m*v(twin)*v({node})-v(tkb)*v(tm{group})",
+                  f"ctm{group} tm{group} 0 {1e-3 * window:.6g}",
+                  f"bq{group} vq{group} 0 v=v(tm{group})+{{ta{group}}}*(v(te{group})-v(tb{group}))"]
+        for unit in units:
+            lines += [f".param ti{index}=0", f".ic v({unit})={{ti{index}}}",
+                      f"sset{index} {unit} vq{group} thset 0 thswitch"]
+            index += 1
     return "\n".join(lines)
 
 
-def write_deck(folder, root, nodes):
+def write_deck(folder, root, groups):
     deck = Path(folder) / "trim_session.sp"
     text = "\n".join([
         "howler-rx trim session",
@@ -96,8 +151,8 @@ def write_deck(folder, root, nodes):
         f".include {root}/spice/howler_rx.sp",
         f".include {root}/spice/howler_controls.sp",
         FIXTURE % {"code": code_lines(), "lo": LO_HZ},
-        "* the quad's thermal nodes start each run at their temperature with the LO running",
-        thermal_lines(nodes),
+        "* the HBTs' thermal nodes start each run near their temperature with the LO running, and are set there at 1 ns",
+        thermal_lines(groups),
         ".end", ""])
     deck.write_text(text)
     return deck
@@ -115,20 +170,34 @@ def printed_values(text, names):
 
 
 class Trim:
-    def __init__(self, session, vddd, nodes):
+    def __init__(self, session, vddd, groups):
         self.session = session
         self.vddd = vddd
-        self.nodes = nodes
+        # each group's units, and its first unit, from whose temperature its estimate is made; the
+        # bench follows each group by that unit
+        self.groups = groups
+        self.nodes = [units[0] for units in groups]
         self.runs = 0
         self.retries = 0
         self.settle_mv = 0.0
-        # the quad's final temperatures at each supply and temperature, and how far a run's start missed them
+        # the groups' temperatures at each supply and temperature: at the operating point without the
+        # LO, and those that the last run there settled at with it
+        self.op_k = {}
         self.final_k = {}
+        self.reference = None
+        # how far a set temperature was from the estimate made here from the waveform, and how far
+        # the units' temperatures still moved after they were set
+        self.set_error_k = 0.0
         self.thermal_miss_k = 0.0
         self.tau = None
 
-    def _setup(self, code, vdd, temp, preset=None):
-        lines = [f"alterparam tq{index}={value:.6g}" for index, value in enumerate(preset or [])]
+    def _setup(self, code, vdd, temp, start=()):
+        """start: a temperature for each group, given to each of its units."""
+        units = [value for value, members in zip(start, self.groups) for _ in members]
+        lines = [f"alterparam ti{index}={value:.6g}" for index, value in enumerate(units)]
+        window = ESTIMATE_PERIODS / LO_HZ
+        if self.tau is not None:
+            lines += [f"alterparam ta{group}={tau / window:.6g}" for group, tau in enumerate(self.tau)]
         lines += ["reset", f"alter vcc dc={vdd}", f"option temp={temp}"]
         lines += [f"alter vcode{bit} dc={self.vddd if code >> bit & 1 else 0}" for bit in range(6)]
         return lines
@@ -146,52 +215,70 @@ class Trim:
                     raise
                 failure = error
                 self.session.command(f"option {BASE_OPTIONS}")
-        raise TrimError(f"no operating point {where} with any option set: {failure}")
+        raise TrimError(f"nothing converged {where} with any option set: {failure}")
 
-    def _tran(self, code, vdd, temp, preset, stop, vectors, where):
-        self.runs += 1
-        name = f"run{self.runs}.txt"
-        analysis = [f"save {' '.join(vectors)}", f"tran {STEP} {stop}", f"wrdata {name} {' '.join(vectors)}"]
-        self._run(self._setup(code, vdd, temp, preset), analysis, where)
-        return read_wrdata(self.session.folder / name, len(vectors))
-
-    def _final_k(self, time, rises, stop):
-        start = stop - THERMAL_PERIODS / LO_HZ
-        return [final_temperature(time, rise, tau, start, stop) for rise, tau in zip(rises, self.tau)]
-
-    def preset_k(self, code, vdd, temp):
-        """The quad's temperatures with the LO running, at this supply and temperature."""
-        key = (vdd, temp)
-        if key in self.final_k:
-            return self.final_k[key]
-        where = f"at code {code}, {vdd:g} V, {temp:g} C"
+    def dc_offset_mv(self, code, vdd, temp):
+        """Differential output offset in mV at the operating point, with the LO off. The units'
+        temperatures there are kept for the first run at this supply and temperature."""
+        where = f"at code {code}, {vdd:g} V, {temp:g} C, LO off"
         temperatures = [f"v({node})" for node in self.nodes]
-        # operating point without the LO, as the run before it had
-        printed = self._run(self._setup(code, vdd, temp), ["op", f"print {' '.join(temperatures)}"], where)
-        start = printed_values(printed, temperatures)
+        printed = self._run(self._setup(code, vdd, temp), ["op", f"print v(ifp) v(ifn) {' '.join(temperatures)}"], where)
+        positive, negative, *rises = printed_values(printed, ["v(ifp)", "v(ifn)", *temperatures])
+        self.op_k.setdefault((vdd, temp), rises)
         if self.tau is None:
             # after an analysis, so that showmod prints what the model set-up made of rth and cth
             self.tau = thermal_tau(self.session.command(
                 *[f"showmod q.{node[:-len('.t')]}.qnpn13g2 : rth cth" for node in self.nodes]))
             if len(self.tau) != len(self.nodes):
-                raise TrimError(f"showmod printed {len(self.tau)} thermal time constants for {len(self.nodes)} units")
-        # a short run with the LO gives their dissipation, and so the temperature it settles them at
-        time, rises = self._tran(code, vdd, temp, start, PRESET_STOP, temperatures, where)
-        self.final_k[key] = self._final_k(time, rises, PRESET_STOP)
-        return self.final_k[key]
+                raise TrimError(f"showmod printed {len(self.tau)} thermal time constants for {len(self.nodes)} groups")
+        return 1e3 * (positive - negative)
+
+    def start_k(self, code, vdd, temp):
+        """The groups' temperatures to start a run with: where the last run at this supply and
+        temperature settled; else, after a run elsewhere, that run's temperatures moved by each
+        group's change between the operating points there and here (for the quad's units within
+        0.13 K of where the run settled, over the 96 hold points of the CI run at 9efda0e); else the
+        operating point's. The run sets them at 1 ns in any case; a close start keeps the bias
+        lines from moving before then."""
+        key = (vdd, temp)
+        if key in self.final_k:
+            return self.final_k[key]
+        if key not in self.op_k:
+            self.dc_offset_mv(code, vdd, temp)
+        if self.reference is None:
+            return self.op_k[key]
+        final, op = self.reference
+        return [value + here - there for value, here, there in zip(final, self.op_k[key], op)]
 
     def offset_mv(self, code, vdd, temp):
         """Differential output offset in mV at a code, supply and temperature, with the LO running."""
         # A fresh operating point each time, because one started from the end of a transient at
         # another code fails to converge. The fixed seed draws the same mismatch after the reset.
-        preset = self.preset_k(code, vdd, temp)
+        where = f"at code {code}, {vdd:g} V, {temp:g} C"
+        start = self.start_k(code, vdd, temp)
+        self.runs += 1
+        name = f"run{self.runs}.txt"
         vectors = ["v(ifp)", "v(ifn)", *[f"v({node})" for node in self.nodes]]
-        time, (positive, negative, *rises) = self._tran(code, vdd, temp, preset, STOP, vectors,
-                                                         f"at code {code}, {vdd:g} V, {temp:g} C")
-        # the temperatures this run settles at, for the next run here and for the figure of how well it started
-        final = self._final_k(time, rises, STOP)
-        self.thermal_miss_k = max(self.thermal_miss_k, *(abs(a - b) for a, b in zip(final, preset)))
+        analysis = [f"save {' '.join(vectors)}", f"tran {STEP} {STOP}", f"wrdata {name} {' '.join(vectors)}"]
+        self._run(self._setup(code, vdd, temp, start), analysis, where)
+        time, (positive, negative, *rises) = read_wrdata(self.session.folder / name, len(vectors))
+
+        # the groups' temperatures set in the run, against the same estimate made here from its waveform
+        window = ESTIMATE_PERIODS / LO_HZ
+        estimate = [final_temperature(time, rise, tau, SET_AT - window, SET_AT) for rise, tau in zip(rises, self.tau)]
+        held = SET_AT + HOLD_START + HOLD_LENGTH
+        set_k = [float(np.interp(held, time, rise)) for rise in rises]
+        error = max(abs(a - b) for a, b in zip(set_k, estimate))
+        if error > SET_TOLERANCE_K:
+            raise TrimError(f"a group's temperature was set {error:.4f} K from its estimate {where}")
+        self.set_error_k = max(self.set_error_k, error)
+        # and the temperatures that the run settles at, against those it was set to
+        final = [final_temperature(time, rise, tau, STOP - window, STOP) for rise, tau in zip(rises, self.tau)]
+        self.thermal_miss_k = max(self.thermal_miss_k, *(abs(a - b) for a, b in zip(final, set_k)))
         self.final_k[(vdd, temp)] = final
+        if self.reference is None:
+            self.reference = (final, self.op_k[(vdd, temp)])
+
         period = WINDOW_PERIODS / LO_HZ
         offset = 1e3 * window_mean(time, positive - negative, STOP - period, STOP)
         before = 1e3 * window_mean(time, positive - negative, STOP - 2 * period, STOP - period)
@@ -205,35 +292,40 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    nodes = driven_hbts(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), CORE, CORE_PATH, LO_PORTS)
-    session = Session(write_deck(folder, root, nodes), folder)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + (root / "spice/howler_rx.sp").read_text()
+    groups = hbt_groups(netlist, TOP, TOP_PATH)
+    trim = Trim(Session(write_deck(folder, root, groups), folder), vddd, groups)
     try:
-        trim = Trim(session, vddd, nodes)
-
-        # untrimmed offset and DAC step
+        # untrimmed offset with the LO, and the DAC step from two operating points with the LO off
+        dc_mid = trim.dc_offset_mv(MID_CODE, vdd, temp)
         untrimmed = trim.offset_mv(MID_CODE, vdd, temp)
         other = MID_CODE - STEP_CODES if untrimmed > 0 else MID_CODE + STEP_CODES - 1
-        step = (trim.offset_mv(other, vdd, temp) - untrimmed) / (other - MID_CODE)
+        step = (trim.dc_offset_mv(other, vdd, temp) - dc_mid) / (other - MID_CODE)
         code = pick_code(untrimmed, step)
 
-        # verify on transistors
-        trimmed = trim.offset_mv(code, vdd, temp)
+        # verify on transistors; at mid-scale the untrimmed run is the verifying run
+        trimmed = untrimmed if code == MID_CODE else trim.offset_mv(code, vdd, temp)
 
         # hold the code over supply and temperature
         held = [trim.offset_mv(code, hold_vdd, hold_temp) for hold_vdd, hold_temp in HOLD_POINTS]
     finally:
-        session.close()
+        trim.session.close()
 
     print(f"untrimmed_mv = {untrimmed:.4f}")
     print(f"step_mv = {step:.4f}")
     print(f"code = {code}")
+    if code != MID_CODE:
+        # the step with the LO running, from the untrimmed and verifying runs, as a check of the one used
+        print(f"step with the LO from the verifying run: {(trimmed - untrimmed) / (code - MID_CODE):.4f} mV")
     for (hold_vdd, hold_temp), value in zip(HOLD_POINTS, held):
         print(f"held at {hold_vdd:g} V {hold_temp:g} C: {value:.4f} mV")
     print(f"operating points tried again: {trim.retries}")
     print(f"settle_mv = {trim.settle_mv:.4f}")
-    print(f"quad units whose start temperature is preset: {len(nodes)}")
-    print(f"largest miss of a preset quad temperature: {trim.thermal_miss_k:.4f} K")
-    print(f"cpu_s = {session.cpu_s:.1f}")
+    print(f"LO runs: {trim.runs}")
+    print(f"HBT units whose temperature is set in each run: {sum(map(len, groups))}, in {len(groups)} groups in parallel")
+    print(f"largest difference of a set temperature from its estimate: {trim.set_error_k:.5f} K")
+    print(f"largest miss of a set temperature: {trim.thermal_miss_k:.4f} K")
+    print(f"cpu_s = {trim.session.cpu_s:.1f}")
     print(f"offset_mv = {abs(trimmed):.4f}")
     print(f"spare_pct = {spare_pct(untrimmed, step):.2f}")
     print(f"drift_mv = {drift_mv(trimmed, held):.4f}")

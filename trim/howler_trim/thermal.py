@@ -1,14 +1,16 @@
-"""The quad's self-heating: which HBTs the LO drives, and the temperature they settle at.
+"""Self-heating in the trim's runs: the HBTs, and the temperature each settles at.
 
 Each npn13G2 has a thermal node t, its temperature rise in kelvin, behind rth and cth (the kit's
-VBIC model; about 11 ns for one unit). Started from an operating point without the LO, the quad's
+VBIC model; 11 ns for an Nx=1 unit). Started from an operating point without the LO, the quad's
 units carry the tail currents split by their mismatch; with the LO running they carry it by the
-switching duty, so their temperatures move by tenths of a kelvin over tens of ns, and the IF offset
-follows. The trim starts each run with the quad's thermal nodes at the temperature that the same
-circuit settles at with the LO running, which is read from a short run by
+switching duty, and the other units' dissipation moves with the bias lines' shift when the LO
+starts. Their temperatures then move by tenths of a kelvin over tens of ns, and the IF offset
+follows. Each trim run therefore estimates, from the LO periods that end at 1 ns, the temperature
+that each unit settles at,
     T_final = mean(T) + tau * (T(stop) - T(start)) / (stop - start)
-over whole LO periods: over a window, cth dT/dt = P - T/rth gives the mean dissipation
-P = cth (T(stop) - T(start)) / window + mean(T) / rth, and the final temperature is rth P.
+over whole LO periods (over a window, cth dT/dt = P - T/rth gives the mean dissipation
+P = cth (T(stop) - T(start)) / window + mean(T) / rth, and the final temperature is rth P),
+and sets the unit's thermal node there before it goes on.
 """
 
 import re
@@ -52,39 +54,33 @@ def subcircuits(text):
     return found
 
 
-def driven_hbts(text, top, prefix, ports):
-    """Thermal nodes of the npn13G2 instances under subcircuit top whose base is one of its ports.
-
-    prefix is top's instance path in the simulated circuit (xrx.xcore); ports are top's port names.
-    """
+def hbt_groups(text, top, prefix):
+    """Thermal nodes of the npn13G2 instances under subcircuit top (instance path prefix), in
+    groups of units in parallel: the same collector, base and emitter nets and the same parameters.
+    Units whose terminals are all on one net (dummies) dissipate nothing and are left out."""
     library = subcircuits(text)
     if top.lower() not in library:
         raise TrimError(f"no subcircuit {top} in the netlist")
-    nodes = []
+    groups = {}
 
-    def walk(name, path, driven):
-        _, instances = library[name]
-        for words in instances:
+    def walk(name, path, nets_of):
+        for words in library[name][1]:
             terminals = [word.lower() for word in words[1:] if "=" not in word]
-            if len(terminals) < 2:
+            if not terminals:
                 continue
-            cell, nets = terminals[-1], terminals[:-1]
             instance = f"{path}.{words[0].lower()}"
-            if cell == NPN:
-                if len(nets) >= 2 and nets[1] in driven:
-                    nodes.append(f"{instance}.t")
-            elif cell in library:
-                child_ports, _ = library[cell]
-                walk(cell, instance, {port for port, net in zip(child_ports, nets) if net in driven})
+            nets = [nets_of.get(net, f"{path}.{net}") for net in terminals[:-1]]
+            if terminals[-1] == NPN:
+                if len(set(nets)) > 1:
+                    parameters = tuple(sorted(word.lower() for word in words[1:] if "=" in word))
+                    groups.setdefault((tuple(nets[:3]), parameters), []).append(f"{instance}.t")
+            elif terminals[-1] in library:
+                walk(terminals[-1], instance, dict(zip(library[terminals[-1]][0], nets)))
 
-    top_ports, _ = library[top.lower()]
-    missing = [port for port in ports if port.lower() not in top_ports]
-    if missing:
-        raise TrimError(f"subcircuit {top} has no port {', '.join(missing)}")
-    walk(top.lower(), prefix, {port.lower() for port in ports})
-    if not nodes:
-        raise TrimError(f"no npn13G2 under {top} has its base on {', '.join(ports)}")
-    return nodes
+    walk(top.lower(), prefix, {port: port for port in library[top.lower()][0]})
+    if not groups:
+        raise TrimError(f"no npn13G2 under {top}")
+    return list(groups.values())
 
 
 def thermal_tau(showmod_text):

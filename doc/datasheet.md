@@ -22,8 +22,10 @@ The channel is off after reset, with the trim code at 32. The control logic (how
 cycles (5.1 us) later, well after the bias has settled. A code written while en is high is ignored.
 ready falls as soon as en falls, and any low level on en, however short, restarts the sequence with
 the code present at the rising edge. The tester trims the channel in three steps: it measures the
-output offset at code 32 and at a second code, which gives the DAC step, picks the code that cancels
-the offset, and verifies it. Most of the offset comes from Vbe mismatch and grows with absolute
+output offset at code 32 with the LO running and the DAC step from the output at two codes with the
+LO off, picks the code that cancels the offset, and verifies it with the LO running. The step is the
+DAC current through the IF amplifier, and in simulation it reads the same with the LO running to
+within 0.08%. Most of the offset comes from Vbe mismatch and grows with absolute
 temperature, and so does the DAC current, so the code found at 27 C keeps the offset within a few mV
 from -40 to 125 C (the offset drift row below).
 
@@ -157,10 +159,11 @@ layout/howler_core.py and `make layout-plot` draws the picture.
   disconnect its own inputs.
 - The baseband model, and with it the 1 s Doppler record and its SNR, is not built yet. The trim
   picks its code from the measured offset and DAC step instead of a search on the model.
-- The quad's units self-heat, and from an operating point without the LO their temperatures take
-  tens of ns to reach those with the LO running. The trim bench presets them from a short run
-  (trim/howler_trim/thermal.py); a bench that starts the LO from a plain operating point reads
-  offsets that drift by about 0.1 mV a ns for tens of ns (doc/design-notes.md).
+- Every HBT self-heats, and from an operating point without the LO the units' temperatures take
+  tens of ns to reach those with the LO running. The trim bench estimates them within each run and
+  sets them at 1 ns (trim/howler_trim/thermal.py); a bench that starts the LO from a plain
+  operating point reads offsets that drift by up to about 0.1 mV a ns for tens of ns
+  (doc/design-notes.md).
 - The whole receiver's operating point fails a plain Newton start for a few percent of mismatch
   draws and conditions. The trim tries such a point again with other convergence options, and
   every one of the 24 sessions converged in CI.

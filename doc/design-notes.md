@@ -260,12 +260,47 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   most, so the trim now reads 40 periods; the CI run at 9efda0e read 0.012 to 0.049 mV. A 2 ps
   step in the short runs cut a session by 17%, but moved the preset temperatures by 0.05 K and
   the offsets by up to 0.03 mV, so they keep 1 ps.
-- **CI over its 45 minutes on a slower machine (open).** The clean-clone runs at 9efda0e and
-  3efaacd took 3854 s and 3981 s of make test, against 1657 s at 73b7fb1. The circuit and the
-  trim's cost did not change (617 s against 625 s of wall time for one session alone, with and
-  without the thermal preset); the machine did: the conversion bench alone took 161 s in place
-  of 101 s, and with eight sessions side by side a trim session took 758 to 883 s. The trim is
-  most of a CI run, so it needs fewer or shorter LO runs; not done yet.
+- **Trim sessions over 8 CPU-minutes on a slower machine.** The clean-clone runs at 9efda0e and
+  3efaacd took 3854 s and 3981 s of make test, against 1657 s at 73b7fb1, on a machine where the
+  conversion bench alone took 161 s in place of 101 s; beside seven others a trim session took 758
+  to 883 s of CPU. A session held twelve LO runs at a 1 ps step, five of 1.5 ns that found the
+  quad's temperatures with the LO running and seven of 3.5 ns, 32 ns in all. Fix, in the trim
+  bench: the DAC step now comes from two operating points with the LO off, 16 codes apart on the
+  side that cancels the offset. The step is the DAC current's transfer through the IF pair's
+  degeneration, and in the six sessions compared (tt, slow and fast, samples 1 and 2) it read
+  within 0.08% of the step that the LO runs gave in the CI run at 9efda0e; the run at the far code
+  was also the one that rang longest (0.11 mV between windows at 2.75 ns). Each run now finds and
+  sets the temperatures itself (the next two notes), so the short runs are gone, and a run ends at
+  2.5 ns. A session is five or six LO runs and six operating points; tt sample 1 took 389 s of
+  CPU with 2.75 ns runs, against 854 s before (three sessions side by side, outside CI).
+- **Setting the quad's temperatures alone left a slow tail.** Runs of 40 ns at mid code, with the
+  quad's temperatures set at 1 ns, ended 0.05, 0.04, 0.15 and 0.28 mV from their reading at
+  2.75 ns (tt samples 1 and 2, slow sample 1, fast sample 2) and still moved by up to 0.005 mV a
+  ns. With the self-heating of every HBT but the quad's switched off (selft=0), fast sample 2
+  moved by 0.07 mV from 3 to 20 ns and settled, so most of the tail was the other units'
+  self-heating: their dissipation moves with the bias lines when the LO starts, with time
+  constants of 5 to 11 ns, and their mismatch turns it into offset. The settling figure, taken
+  over the last two windows, could not see it. Fix: every HBT's thermal node is set in the run,
+  177 units in 43 groups of units in parallel, each group from one estimate (the 9 dummy units
+  dissipate nothing). Runs of 30 ns at mid code then read 0.037 mV (tt sample 2) and 0.017 mV
+  (fast sample 2) from their value at 30 ns at 2.75 ns, and in four sessions the reading at 2.5 ns
+  was within 0.009 mV of that at 2.75 ns.
+- **Temperatures set by pausing the run corrupted ngspice's memory.** The first version paused
+  each run at 1 ns (stop, then resume), read the temperatures and set them by altered sources.
+  One session of about ten stopped with 'malloc(): unsorted double linked list corrupted' on a
+  resume, and the same session passed when run again; valgrind on this circuit found 1116 invalid reads
+  and as many invalid writes into freed memory during one resume of ngspice 45 (none in small
+  test circuits with KLU, OSDI devices, coupled inductors, VBIC or B sources). A resume can thus
+  corrupt a run without stopping it, so the trim does not pause: elements in the deck
+  (thermal_lines in trim/howler_trim/bench.py) integrate each group's temperature over the 30 LO
+  periods before 1 ns, hold its values at the window's ends, and tie the units to the estimate
+  through 0.1 ohm switches for 20 ps. The bench makes the same estimate from the waveform and
+  fails a run where the two differ by over 10 mK; they differed by 4 mK at most.
+- **Faster thermal nodes ran away.** A helper capacitor sensed each quad unit's thermal node, and
+  a fraction of its current (0.5 to 0.98) was fed back to cancel part of the unit's 1 pF, so that
+  the temperatures would settle within a nanosecond. Two units of one pair ran away in opposite
+  directions within 0.5 ns (one to -280 K), and the run stopped with 'timestep too small' at any
+  fraction tried. The temperatures are set by the estimate above instead.
 - **Reference steering saturated while disabled.** The dump switches that take Q1's and the DAC
   reference's 100 uA to vcc had a W/L of 1 and could not carry it, so both transistors saturated
   with their collectors near 0.2 V while disabled, and the disabled operating point at the fast
