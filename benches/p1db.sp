@@ -47,8 +47,9 @@ set num_threads=1
 
 * open-circuit RF amplitude for each input power, 2 mV at -50 dBm
 * Each point starts from a fresh operating point: one started from the end of the last transient
-* does not converge. The points are placed around the knee, which lies near -17 dBm.
-foreach power -50 -22 -19 -17 -15
+* does not converge. The points are placed around the knee, which lies near -17 dBm; the 1 dB
+* point falls between -17 and -15 dBm, and -19 dBm guards it should the knee move down.
+foreach power -50 -19 -17 -15
   reset
   let amplitude = 2e-3 * 10^(($power + 50) / 20)
   alter @vrf[sin] = [ 0 $&amplitude 61e9 ]
