@@ -23,7 +23,7 @@ the output offset once on the production tester.
 The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS.
 Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
 as schematics. The figures below are the worst over the corners, temperatures and samples that each
-row runs, from the run of `.ci/run` on a clean clone at commit 9efda0e, which ran `signoff run` on
+row runs, from the run of `.ci/run` on a clean clone at commit a3b9af7, which ran `signoff run` on
 both configurations. Stretch rows gate nothing. Open rows, and the parts not built yet, are in
 signoff/pending.
 
@@ -38,9 +38,9 @@ signoff/pending.
 | IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.43 mV | slow, sample 1 | extracted core |
-| Trim range beyond the untrimmed offset | at least 25% | 414% | slow, sample 6 | extracted core |
-| Offset drift with the code held | at most 15 mV | 6.06 mV | slow, sample 2 | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.47 mV | slow, sample 1 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 416% | slow, sample 6 | extracted core |
+| Offset drift with the code held | at most 15 mV | 6.11 mV | slow, sample 2 | extracted core |
 | Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
 | Vce at 2.625 V, enabled | at most 1.6 V | 1.514 V | slow, -40 C | extracted core |
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
@@ -54,11 +54,11 @@ signoff/pending.
 | Input P1dB (stretch) | at least -35 dBm | -17.2 dBm | tt, 27 C | extracted core |
 
 The disabled channel draws 3.25 to 4.07 mA from vcc, and its IF pins sit at 1.81 to 2.02 V, about
-200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim starts each run with the
-quad's thermal nodes at the temperature that the LO settles them at (trim/howler_trim/thermal.py),
-and reads each offset in the last 40 LO periods of a 3.5 ns run. Over the 24 sessions the reading
-moved by 0.012 to 0.049 mV from the 40 periods before (settle_mv), and the preset temperatures
-were within 0.034 K of those that each run settled at. Crossed corners (slow with the high
+200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim reads each offset
+in the last 30 LO periods of a 2.5 ns run, in which every HBT's self-heating is estimated from the
+30 periods before 1 ns and set there (trim/howler_trim/thermal.py), and takes the DAC step from two
+operating points with the LO off. Over the 24 sessions the reading moved by 0.007 to 0.050 mV from
+the 30 periods before (settle_mv). Crossed corners (slow with the high
 supply, fast with the low supply, passives against transistors) were run once outside CI, and
 nothing failed there: doc/crossed-corners.md has the figures and the commands.
 
@@ -83,31 +83,35 @@ signoff/howler_rx.toml in `SIGNOFF OPEN`.
 
 ## Run time
 
-CPU time of one run of each bench (one ngspice thread a run), and how many runs one CI run makes.
-The times come from single-bench runs at tt on commit 73b7fb1 with the extracted core
-(`/usr/bin/time` around `signoff sim`, divided by the runs), on the machine of that session, where
-`make test` took 1657 s of wall time on 8 cores. The machine of the run at 9efda0e is slower:
-there the conversion bench at tt took 161 s in place of 101 s alone, a trim session 758 to 883 s
-with eight beside it (the CI run's range; 617 s of wall time alone, outside CI), and `make test` 3854 s of wall time
-on 8 cores, over the 45 minutes aimed at. Most of a CI run is in the 24 trim sessions.
+CPU time of one run of each bench (one ngspice thread a run), and how many runs one CI run makes,
+from the clean-clone run of `.ci/run` at a3b9af7 with 8 runs side by side: for the trim its own
+figure (cpu_s, the ngspice process's CPU time), for the others the time from a run's command file to
+its log in build/signoff/ (a single-threaded run's wall time). This machine is slower than the one
+that gave 1657 s of make test at 73b7fb1 (the conversion bench took 101 s a run there), and its
+speed varies from run to run: .ci/run took 2392 s at b44313e, with the same trim and a compression
+sweep of five points, and 2902 s at a3b9af7, where the conversion bench took 173 to 214 s a run
+against 152 to 200 s and the compression sweep 754 s for four points against 634 s for five. So the
+45 minutes aimed at were met in the first run and missed in the second, and 12 of the 24 trim
+sessions of the second took over 8 CPU-minutes (362 to 520 s, against 318 to 413 s in the first).
+Most of a CI run is in the 24 trim sessions.
 
 | Bench | CPU a run | Runs in CI | What a run covers |
 |---|---|---|---|
-| conversion | 101 s | 9 | one corner and temperature, 5 ns at 0.5 ps |
-| system | 431 s | 1 | 5.6 us of the macro with howler_ctrl co-simulated |
-| headroom | 45 s | 15 | one supply, temperature and enable state |
-| startup | 19 s | 3 | 8 us with one enable edge |
-| enable_edges | 30 s | 6 | 8 us with two enable edges |
-| lna_sp | 22 s | 18 | 9 runs more for the LNA fault |
-| lna_noise | 6 s | 9 | |
-| if_path | 18 s | 9 | |
-| trim | 306 to 392 s | 24 | one session, at 73b7fb1 seven 5 ns LO runs; now five operating points with 1.5 ns LO runs and seven 3.5 ns LO runs, at the same cost (617 s against 625 s of wall time for one session alone, side by side, outside CI on the slower machine) |
-| p1db | 396 s | 1 | five input powers |
-| rx_noise | 148 s | 1 | |
+| conversion | 173 to 214 s | 9 | one corner and temperature, 5 ns at 0.5 ps |
+| system | 986 s | 1 | 5.6 us of the macro with howler_ctrl co-simulated |
+| headroom | 88 to 114 s | 15 | one supply, temperature and enable state |
+| startup | 36 to 40 s | 3 | 8 us with one enable edge |
+| enable_edges | 60 to 69 s | 6 | 8 us with two enable edges |
+| lna_sp | 27 to 50 s | 18 | 9 runs more for the LNA fault |
+| lna_noise | 6 to 14 s | 9 | |
+| if_path | 26 to 52 s | 9 | |
+| trim | 362 to 520 s | 24 | one session: five or six 2.5 ns LO runs at 1 ps and up to six operating points |
+| p1db | 754 s | 1 | four input powers |
+| rx_noise | 334 s | 1 | |
 | logic | under 1 s | 2 | one more for the enable fault |
-| flow | 33 s | 1 | with two cores |
-| core_noise | 26 s | 9 | howler_core configuration |
-| core DRC, LVS, extraction | 9 s | 2 | one more for the layout fault |
+| flow | 127 s | 1 | with two cores |
+| core_noise | 31 to 51 s | 9 | howler_core configuration |
+| core DRC, LVS, extraction | 22 s | 2 | one more for the layout fault |
 
 ## Layout of the repository
 

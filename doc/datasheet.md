@@ -11,7 +11,7 @@ the IF pair, so the correction passes through the same gain as an input offset.
 
 The core (quad, IF amplifier and trim DAC) is drawn, and every figure of a row that holds the core
 comes from its extraction (capacitance only) with the other blocks as schematics. The figures name
-the run that made them: CI is the run of `.ci/run` on a clean clone at commit 9efda0e, which ran
+the run that made them: CI is the run of `.ci/run` on a clean clone at commit a3b9af7, which ran
 `signoff run` on signoff/howler_core.toml and signoff/howler_rx.toml, and single-bench runs are
 `signoff sim signoff/howler_rx.toml BENCH` as named.
 
@@ -95,9 +95,9 @@ and balun as schematics, loaded by the extracted core.
 | IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.43 mV | slow, sample 1 | extracted core |
-| Trim range beyond the untrimmed offset | at least 25% | 414% | slow, sample 6 | extracted core |
-| Offset drift with the code held | at most 15 mV | 6.06 mV | slow, sample 2 | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.47 mV | slow, sample 1 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 416% | slow, sample 6 | extracted core |
+| Offset drift with the code held | at most 15 mV | 6.11 mV | slow, sample 2 | extracted core |
 | Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
 | Vce at 2.625 V, enabled | at most 1.6 V | 1.514 V | slow, -40 C | extracted core |
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |

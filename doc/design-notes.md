@@ -273,6 +273,14 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   sets the temperatures itself (the next two notes), so the short runs are gone, and a run ends at
   2.5 ns. A session is five or six LO runs and six operating points; tt sample 1 took 389 s of
   CPU with 2.75 ns runs, against 854 s before (three sessions side by side, outside CI).
+- **CI time still over its limit when the machine runs slow (open).** With the trim above, .ci/run
+  took 2392 s at b44313e (trim sessions 318 to 413 CPU-s) and 2902 s at a3b9af7 (362 to 520 CPU-s,
+  12 of 24 over 8 minutes). The trim code was the same; the machine was slower in the second run
+  (conversion 173 to 214 s a run against 152 to 200 s, and the compression sweep 754 s for four
+  points against 634 s for five). Next: end the runs at 2.25 ns. Over the 138 LO runs of the first
+  of these CI runs, the reading over 30 periods ending at 2.25 ns was within 0.020 mV of that at
+  2.5 ns and moved by at most 0.064 mV from the 30 periods before, which cuts a session by about
+  a tenth; not done yet.
 - **Setting the quad's temperatures alone left a slow tail.** Runs of 40 ns at mid code, with the
   quad's temperatures set at 1 ns, ended 0.05, 0.04, 0.15 and 0.28 mV from their reading at
   2.75 ns (tt samples 1 and 2, slow sample 1, fast sample 2) and still moved by up to 0.005 mV a
@@ -284,7 +292,10 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   177 units in 43 groups of units in parallel, each group from one estimate (the 9 dummy units
   dissipate nothing). Runs of 30 ns at mid code then read 0.037 mV (tt sample 2) and 0.017 mV
   (fast sample 2) from their value at 30 ns at 2.75 ns, and in four sessions the reading at 2.5 ns
-  was within 0.009 mV of that at 2.75 ns.
+  was within 0.009 mV of that at 2.75 ns. With the quad alone set, its units had stayed within
+  0.036 K of where they were set; some units outside the quad move on by up to 0.33 K within the
+  run (CI run at a3b9af7), as their dissipation follows the bias lines, and each session prints
+  the largest such move.
 - **Temperatures set by pausing the run corrupted ngspice's memory.** The first version paused
   each run at 1 ns (stop, then resume), read the temperatures and set them by altered sources.
   One session of about ten stopped with 'malloc(): unsorted double linked list corrupted' on a
