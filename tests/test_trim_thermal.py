@@ -85,7 +85,7 @@ def test_a_value_not_printed_fails():
         printed_values("v(xrx.xcore.x12.t) = 5.876e+00\n", ["v(xrx.xcore.x14.t)"])
 
 
-# the elements that set the quad's temperatures in a run
+# the elements that set every HBT's temperature in a run
 
 def test_each_group_gets_an_estimate_and_each_unit_a_switch():
     lines = thermal_lines([["xrx.xcore.x12.t", "xrx.xcore.x16.t"], ["xrx.xcore.x13.t"]]).splitlines()[5:]
