@@ -299,9 +299,10 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 - **Temperatures set by pausing the run corrupted ngspice's memory.** The first version paused
   each run at 1 ns (stop, then resume), read the temperatures and set them by altered sources.
   One session of about ten stopped with 'malloc(): unsorted double linked list corrupted' on a
-  resume, and the same session passed when run again; valgrind on this circuit found 1116 invalid reads
-  and as many invalid writes into freed memory during one resume of ngspice 45 (none in small
-  test circuits with KLU, OSDI devices, coupled inductors, VBIC or B sources). A resume can thus
+  resume, and the same session passed when run again. Under valgrind, two short paused runs of
+  this circuit in ngspice 45 gave 2232 invalid reads and writes of freed memory, the first right
+  after the first resume (none in small test circuits with KLU, OSDI devices, coupled inductors,
+  VBIC or B sources). A resume can thus
   corrupt a run without stopping it, so the trim does not pause: elements in the deck
   (thermal_lines in trim/howler_trim/bench.py) integrate each group's temperature over the 30 LO
   periods before 1 ns, hold its values at the window's ends, and tie the units to the estimate
