@@ -34,8 +34,8 @@ HOLD_START, HOLD_LENGTH = 5e-12, 20e-12
 # largest difference allowed between a temperature set in the run and the same estimate made here
 # from the run's waveform. The LO ripple on a unit's temperature, about 0.1 mK, taken at the
 # window's two ends a fraction of a picosecond apart, is multiplied by tau over the window (23
-# for an Nx=1 unit); the two estimates differed by up to 4 mK in the sessions run while this was
-# designed.
+# for an Nx=1 unit); the two estimates differed by up to 5.0 mK in the CI runs at b44313e and
+# a3b9af7.
 SET_TOLERANCE_K = 10e-3
 # the receiver as the trim's circuit instantiates it
 TOP, TOP_PATH = "howler_rx", "xrx"

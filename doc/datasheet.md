@@ -25,7 +25,7 @@ the code present at the rising edge. The tester trims the channel in three steps
 output offset at code 32 with the LO running and the DAC step from the output at two codes with the
 LO off, picks the code that cancels the offset, and verifies it with the LO running. The step is the
 DAC current through the IF amplifier, and in simulation it reads the same with the LO running to
-within 0.08%. Most of the offset comes from Vbe mismatch and grows with absolute
+within 0.08% (six sessions against the CI run at 9efda0e, doc/design-notes.md). Most of the offset comes from Vbe mismatch and grows with absolute
 temperature, and so does the DAC current, so the code found at 27 C keeps the offset within a few mV
 from -40 to 125 C (the offset drift row below).
 

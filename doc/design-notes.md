@@ -282,7 +282,7 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   2.5 ns and moved by at most 0.064 mV from the 30 periods before, which cuts a session by about
   a tenth; not done yet.
 - **Setting the quad's temperatures alone left a slow tail.** Runs of 40 ns at mid code, with the
-  quad's temperatures set at 1 ns, ended 0.05, 0.04, 0.15 and 0.28 mV from their reading at
+  quad's temperatures set at 1 ns, ended 0.05, 0.15, 0.04 and 0.28 mV from their reading at
   2.75 ns (tt samples 1 and 2, slow sample 1, fast sample 2) and still moved by up to 0.005 mV a
   ns. With the self-heating of every HBT but the quad's switched off (selft=0), fast sample 2
   moved by 0.07 mV from 3 to 20 ns and settled, so most of the tail was the other units'
@@ -302,12 +302,12 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   resume, and the same session passed when run again. Under valgrind, two short paused runs of
   this circuit in ngspice 45 gave 2232 invalid reads and writes of freed memory, the first right
   after the first resume (none in small test circuits with KLU, OSDI devices, coupled inductors,
-  VBIC or B sources). A resume can thus
-  corrupt a run without stopping it, so the trim does not pause: elements in the deck
-  (thermal_lines in trim/howler_trim/bench.py) integrate each group's temperature over the 30 LO
-  periods before 1 ns, hold its values at the window's ends, and tie the units to the estimate
-  through 0.1 ohm switches for 20 ps. The bench makes the same estimate from the waveform and
-  fails a run where the two differ by over 10 mK; they differed by 4 mK at most.
+  VBIC or B sources). A resume can thus corrupt a run without stopping it, so the trim does not
+  pause: elements in the deck (thermal_lines in trim/howler_trim/bench.py) integrate each group's
+  temperature over the 30 LO periods before 1 ns, hold its values at the window's ends, and tie
+  the units to the estimate through 0.1 ohm switches for 20 ps. The bench makes the same estimate
+  from the waveform and fails a run where the two differ by over 10 mK; they differed by 5.0 mK at
+  most in the CI run at a3b9af7.
 - **Faster thermal nodes ran away.** A helper capacitor sensed each quad unit's thermal node, and
   a fraction of its current (0.5 to 0.98) was fed back to cancel part of the unit's 1 pF, so that
   the temperatures would settle within a nanosecond. Two units of one pair ran away in opposite
