@@ -7,9 +7,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl run test unit signoff logic flow plots clean gds layout-plot
+.PHONY: all deps rtl run test unit signoff logic flow plots clean gds layout-plot osdi
 
-all: rtl
+# everything a bench needs: the co-simulated logic, the core's GDS and the compiled model
+all: rtl gds osdi
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
@@ -22,13 +23,13 @@ build/rtl/howler_ctrl_cosim.vvp: tb/howler_ctrl_cosim.sv rtl/howler_ctrl.sv
 	iverilog -g2012 -s howler_ctrl_cosim -o $@ $^
 
 # the whole receiver at typical: conversion gain and power
-run: rtl gds
+run: rtl gds osdi
 	$(SIGNOFF) sim signoff/howler_rx.toml conversion --corner tt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl gds
+signoff: rtl gds osdi
 	@for config in $(SIGNED); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: unit signoff
@@ -49,7 +50,7 @@ flow:
 	bash flow/run.sh
 
 # datasheet plots at tt, from fresh runs of their benches
-plots: rtl gds
+plots: rtl gds osdi
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(SIGNOFF) sim signoff/howler_rx.toml conversion lna_sp p1db --corner tt --at temp=27
 	$(PYTHON) doc/plots.py
@@ -65,3 +66,10 @@ layout-plot: doc/core_layout.png
 
 doc/core_layout.png: build/gds/howler_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
+# baseband model, compiled by OpenVAF
+osdi: build/model/howler_bb.osdi
+
+build/model/howler_bb.osdi: model/howler_bb.va
+	mkdir -p build/model
+	openvaf $< -o $@
