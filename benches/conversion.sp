@@ -50,7 +50,7 @@ meas tran iddd avg i(vddd) from=3n to=5n
 let if_amplitude = 2 * sqrt(if_cos_int^2 + if_sin_int^2) / 2e-9
 let cg_db = 20 * log10(if_amplitude / 1e-3)
 let power_mw = -1e3 * (icc * v(vcc)[0] + iddd * v(vddd)[0])
-echo "conversion gain from a transient on the schematic"
+echo "conversion gain from a transient, the core as extracted, the other blocks as schematics"
 wrdata if_output.txt v(ifp) v(ifn)
 print cg_db power_mw
 .endc

@@ -71,6 +71,6 @@ foreach power -50 -19 -17 -15
   end
   destroy all
 end
-echo "compression from transients on the schematic"
+echo "compression from transients, the core as extracted, the other blocks as schematics"
 .endc
 .end

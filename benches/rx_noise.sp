@@ -68,7 +68,7 @@ let f_dsb = $f_lna + $s_if / (2 * 1.380649e-23 * 290 * 50 * $gain^2)
 let cg_db = 20 * log10($gain)
 let lna_nf_db = 10 * log10($f_lna)
 let dsb_nf_db = 10 * log10(f_dsb)
-echo "DSB noise figure, a cascade estimate from .noise on the schematic"
+echo "DSB noise figure, a cascade estimate from .noise, the core as extracted, the other blocks as schematics"
 print cg_db lna_nf_db dsb_nf_db
 .endc
 .end

@@ -90,7 +90,7 @@ let ready_us = ready_us * 1e6
 if ready_us > 5.6
   echo error: ready rose after the RF started
 end
-echo "conversion gain of the whole macro with its logic, from a transient on the schematic"
+echo "conversion gain of the whole macro with its logic, from a transient, the core as extracted, the other blocks as schematics"
 print ready_us code5_v code4_v cg_db
 .endc
 .end

@@ -1,0 +1,51 @@
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("run_times", Path(__file__).parents[1] / ".ci" / "run_times.py")
+run_times = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_times)
+
+
+def make_run(top, config, bench, condition, seconds, log=True):
+    folder = top / config / "spec" / bench / condition
+    folder.mkdir(parents=True)
+    command = folder / "run.log.cmd"
+    command.write_text("ngspice -b run.sp\n")
+    os.utime(command, (1000.0, 1000.0))
+    if log:
+        (folder / "run.log").write_text("done\n")
+        os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+
+
+def test_times_by_bench(tmp_path):
+    make_run(tmp_path, "howler_rx", "trim", "tt_s1", 400)
+    make_run(tmp_path, "howler_rx", "trim", "tt_s2", 350)
+    make_run(tmp_path, "howler_rx", "if_path", "tt_temp_27", 30)
+    make_run(tmp_path, "howler_core", "core_noise", "tt_temp_27", 45)
+    times = run_times.run_times(tmp_path)
+    assert sorted(times[("howler_rx", "spec/trim")]) == [350, 400]
+    assert times[("howler_rx", "spec/if_path")] == [30]
+    assert times[("howler_core", "spec/core_noise")] == [45]
+    text = run_times.report(times)
+    # largest first, and the total
+    assert text.splitlines()[1].split()[:2] == ["howler_rx", "spec/trim"]
+    assert "825 CPU s" in text
+
+
+def test_run_without_log_fails(tmp_path):
+    make_run(tmp_path, "howler_rx", "trim", "tt_s1", 400, log=False)
+    with pytest.raises(RuntimeError):
+        run_times.run_times(tmp_path)
+
+
+def test_log_older_than_command_fails(tmp_path):
+    make_run(tmp_path, "howler_rx", "trim", "tt_s1", -5)
+    with pytest.raises(RuntimeError):
+        run_times.run_times(tmp_path)
+
+
+def test_no_runs_is_an_error(tmp_path):
+    assert run_times.main(["run_times", str(tmp_path)]) == 1
