@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl run test unit signoff logic flow plots clean gds layout-plot osdi
+.PHONY: all deps rtl run test unit signoff logic flow plots clean gds layout-plot osdi doppler
 
 # everything a bench needs: the co-simulated logic, the core's GDS and the compiled model
 all: rtl gds osdi
@@ -73,3 +73,9 @@ osdi: build/model/howler_bb.osdi
 build/model/howler_bb.osdi: model/howler_bb.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# 1 s Doppler record on the model, with the model's parameters from its bench at tt, slow and fast
+doppler: rtl gds osdi
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(SIGNOFF) sim signoff/howler_rx.toml model
+	$(PYTHON) model/doppler.py build/signoff/howler_rx.sim.model/spec/model/*/model.json
