@@ -3,7 +3,7 @@
 .include ../spice/howler_controls.sp
 .include pins.sp
 
-.param rf_hz=61e9 lo_hz=60.5e9 if_hz=500e6
+.param rf_hz=61e9 if_hz=500e6
 * -50 dBm available from 50 ohm is 2 mV open circuit, 1 mV on a matched input
 .param rf_open=2m
 * 0 dBm available from 100 ohm differential
@@ -13,9 +13,9 @@
 vrf rf_src 0 sin(0 {rf_open} {rf_hz})
 rrf rf_src rfin 50
 
-* LO source, 100 ohm differential
-vlop lop_src 0 sin(0 {lo_open/2} {lo_hz})
-vlon lon_src 0 sin(0 {-lo_open/2} {lo_hz})
+* LO source, 100 ohm differential, 500 MHz below the RF at any rf_hz
+vlop lop_src 0 sin(0 {lo_open/2} {rf_hz-if_hz})
+vlon lon_src 0 sin(0 {-lo_open/2} {rf_hz-if_hz})
 rlop lop_src lop 50
 rlon lon_src lon 50
 

@@ -103,6 +103,12 @@ noise v(ifp,ifn) iin dec 1 1k 1k
 let en = 1e9 * onoise_spectrum / $gif32
 set en32 = $&en
 
+* output noise from 1 Hz to 1 MHz at code 32, for the datasheet's curve
+noise v(ifp,ifn) iin dec 10 1 1meg
+* the spectrum is in the plot before the integrated noise
+setplot previous
+wrdata if_noise.txt onoise_spectrum
+
 * code 0
 alterparam code5=0
 reset
