@@ -49,10 +49,18 @@ build/rtl/howler_ctrl_tb.vvp: tb/howler_ctrl_tb.sv rtl/howler_ctrl.sv
 flow:
 	bash flow/run.sh
 
-# datasheet plots at tt, from fresh runs of their benches
+# datasheet curves, from fresh runs of their benches: gain over the band at tt and at the slow corner
+# with 125 C (recorded in doc/results), input match, IF noise, compression and the model at tt
+SWEEP_RF := 59e9,60e9,61e9,62e9,63e9
+CONVERSION_VALUES := build/signoff/howler_rx.sim.conversion/spec/values.csv
+
 plots: rtl gds osdi
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(SIGNOFF) sim signoff/howler_rx.toml conversion lna_sp p1db --corner tt --at temp=27
+	$(SIGNOFF) sim signoff/howler_rx.toml conversion --corner tt --at temp=27 --at rf_hz=$(SWEEP_RF)
+	$(PYTHON) doc/record_sweep.py $(CONVERSION_VALUES) conversion_gain rf_hz doc/results/conversion_tt.csv
+	$(SIGNOFF) sim signoff/howler_rx.toml conversion --corner slow --at temp=125 --at rf_hz=$(SWEEP_RF)
+	$(PYTHON) doc/record_sweep.py $(CONVERSION_VALUES) conversion_gain rf_hz doc/results/conversion_slow_125.csv
+	$(SIGNOFF) sim signoff/howler_rx.toml conversion lna_sp if_path p1db model --corner tt --at temp=27
 	$(PYTHON) doc/plots.py
 
 # core layout, built from its script
