@@ -10,6 +10,9 @@ xr0 e0 vss vss rppd w=2u l=7.2u
 xqh0 hrail iref vbn vss npn13G2 Nx=1
 * helper pulldown, about 50 uA
 xrh0 vbn vss vss rppd w=1u l=72u
+* The helper loop's dominant node is iref, at a few tens of fF it crossed unity near 12 GHz with
+* 25 degrees of margin. 1 pF there brings the crossing near 100 MHz with 89 degrees.
+xciref iref vss cap_cmim w=26u l=26u   ; 1 pF
 
 * enable steering
 * Q1 runs in both states. en steers its current into the pMOS diode and enb dumps it to vcc,
@@ -39,6 +42,10 @@ xmb1 ib1 p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e
 xmb2 ib2 p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmblo iblo p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 xmbif ibif p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
+* The IF reference's helper loop in the core has its dominant node on ibif, so its capacitor is
+* placed here and the drawn core stays as it is. Without it that loop crossed unity at 730 MHz
+* with 31 degrees of margin (tt, 27 C), and 1.5 pF brings it near 100 MHz with 65 degrees or more.
+xcibif ibif vss cap_cmim w=32u l=32u   ; 1.5 pF
 xmbsink ns p vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6
 * 5 % wider, for the tails' lower Vce against their reference
 xmbtail ctr p vcc vcc sg13_hv_pmos w=42u l=2u ng=1 as=14.28e-12 ad=14.28e-12 ps=84.7e-6 pd=84.7e-6
