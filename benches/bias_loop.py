@@ -309,21 +309,28 @@ def margin(frequency, gain):
     return worst
 
 
+def loop_margin(voltage_path, current_path, points):
+    """Phase margin, unity-gain frequency and loop gain at the lowest frequency of one loop, from
+    the wrdata files of its two sweeps."""
+    frequency, voltage = read_wrdata(voltage_path, points)
+    frequency_2, probe_current = read_wrdata(current_path, points)
+    if not np.allclose(frequency, frequency_2):
+        raise LoopError("the two sweeps have different frequencies")
+    # ngspice's current of a source flows into its positive terminal, the helper's side
+    gain = loop_gain(voltage, -probe_current)
+    pm, crossing = margin(frequency, gain)
+    return pm, crossing, abs(gain[0])
+
+
 def results(folder, points):
     """{loop name: (phase margin, unity-gain frequency, loop gain at the lowest frequency)}."""
     found = {}
     for loop in LOOPS:
-        frequency, voltage = read_wrdata(Path(folder) / f"{loop.name}_voltage.txt", points)
-        frequency_2, probe_current = read_wrdata(Path(folder) / f"{loop.name}_current.txt", points)
-        if not np.allclose(frequency, frequency_2):
-            raise LoopError(f"loop {loop.name}: the two sweeps have different frequencies")
-        # ngspice's current of a source flows into its positive terminal, the helper's side
-        gain = loop_gain(voltage, -probe_current)
         try:
-            pm, crossing = margin(frequency, gain)
+            found[loop.name] = loop_margin(Path(folder) / f"{loop.name}_voltage.txt",
+                                           Path(folder) / f"{loop.name}_current.txt", points)
         except LoopError as error:
             raise LoopError(f"loop {loop.name}: {error}") from None
-        found[loop.name] = (pm, crossing, abs(gain[0]))
     return found
 
 
