@@ -15,6 +15,7 @@ Ti = (1 - b)/b, and holds for a break of any impedance and for a loop that passe
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -237,6 +238,8 @@ def write_deck(folder, netlist_text, header, root=ROOT):
         "* The operating point at the fast corner fails a plain Newton start in the HBT model.",
         "* 1e12 ohm from every node and 1e-10 S across every junction let it converge.",
         ".options rshunt=1e12 gmin=1e-10",
+        "* Every .ac solves the operating point again, and KLU takes about a third off each.",
+        ".options klu",
         *control_lines(probes),
         ".end", ""])
     deck = folder / "bias_loop.sp"
@@ -361,6 +364,7 @@ def main():
     if "sweeps done" not in text:
         raise LoopError(f"ngspice stopped before the last sweep; see {log}")
     print(report(results(folder, sweep_points())))
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

@@ -46,6 +46,7 @@ signoff/pending.
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
 | Vce through both enable edges, 2.625 V | at most 1.6 V | 1.528 V | slow, 125 C | extracted core |
 | Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.05 us | fast | extracted core |
+| Phase margin of the beta-helper loops, .ac (signoff sim, not yet in a CI run) | at least 45 deg | 64.6 deg | fast, 125 C | extracted core |
 | Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |
 | Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | |
 | Core DRC errors, LVS | 0, match | 0, match (276 x 465 um) | | drawn core |
@@ -105,6 +106,7 @@ Most of a CI run is in the 24 trim sessions.
 | lna_sp | 27 to 50 s | 18 | 9 runs more for the LNA fault |
 | lna_noise | 6 to 14 s | 9 | |
 | if_path | 26 to 52 s | 9 | |
+| bias_loop | 30 to 41 s | 9 | one operating point and ten .ac sweeps, each of which solves it again (signoff sim, not yet in a CI run) |
 | trim | 362 to 520 s | 24 | one session: five or six 2.5 ns LO runs at 1 ps and up to six operating points |
 | p1db | 754 s | 1 | four input powers |
 | rx_noise | 334 s | 1 | |

@@ -103,6 +103,7 @@ and balun as schematics, loaded by the extracted core.
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
 | Vce through both enable edges, 2.625 V | at most 1.6 V | 1.528 V | slow, 125 C | extracted core |
 | Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.05 us | fast | extracted core |
+| Phase margin of the beta-helper loops, .ac (signoff sim, not yet in a CI run) | at least 45 deg | 64.6 deg | fast, 125 C | extracted core |
 | Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |
 | Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | |
 | Core DRC errors, LVS | 0, match | 0, match (276 x 465 um) | | drawn core |

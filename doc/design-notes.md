@@ -333,3 +333,30 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 - **Hold margin at the outputs is thin.** The worst hold slack at the fast corner, 0.116 ns, is at
   the code outputs, whose minimum output delay is zero. The flow's one extraction serves both
   corners, so the margin could shrink with minimum RC.
+
+## Bias loops
+
+The bias_loop bench breaks each beta-helper loop at its helper's base and finds its loop gain by
+double injection in .ac, with the whole receiver at its operating point. There are five such loops:
+the bias reference (xqh0) and the tail reference (xqht) in bias, one per LNA stage (XQh1, XQh2), and
+the IF reference in the drawn core (XQH). The LO buffer, mixer and trim DAC have no helper loops,
+only MOS and HBT diodes.
+
+- **Helper loops crossed unity at gigahertz.** Only the tail reference had compensation. The bias
+  reference crossed at 11.6 GHz with 25 degrees of margin, the LNA helpers at 5.7 GHz with 47
+  degrees and the IF reference at 730 MHz with 31 degrees (tt, 27 C), each with its dominant pole
+  on a node of a few tens of fF. A MIM on each of those nodes now sets the crossing near 100 to
+  250 MHz: 1 pF on iref, 2 pF on ib1 and ib2 in the LNA, and 1.5 pF on ibif. The ibif capacitor
+  sits in the bias block at its output pin, so the drawn core is unchanged. The least margin is
+  now 64.6 degrees (IF reference, fast corner, 125 C).
+- **Loop gain negative at low frequency.** ngspice's VBIC puts the electrothermal coupling into .ac
+  with the wrong sign. For one npn13G2 unit at 0.1 mA and Vce 0.77 V, the output conductance is
+  +4.6 uS from two operating points and from a transient step, but -3.5 uS in .ac below 1 MHz
+  (+0.3 uS above the thermal corner, where self-heating drops out). In the loops whose reference
+  collector sits on a diode, that flipped the sign of the loop gain below about 1 MHz, and the bench
+  read them as positive feedback. The bench now puts 1 F on every HBT thermal node, which keeps
+  the self-heating in the operating point and takes it out of the small signal, so the loop gain is
+  that of isothermal devices. At the crossings the two differ by 0.3 degrees of phase at most
+  (fast corner, 27 C), because the thermal corner of a unit is near 30 MHz and the crossings lie at
+  40 to 350 MHz. Other .ac runs that read HBTs below a few MHz (the IF gain at 1 kHz
+  in if_path) may carry the same error, which has not been checked.
