@@ -1,16 +1,16 @@
-"""Loop gain and phase margin of every beta-helper loop, by Tian's double injection in .ac.
+"""Phase margin of every beta-helper loop, from its loop gain in .ac by double injection.
 
-Each loop is broken at its helper's base. A copy of the netlist that signoff gives the bench
-($SIGNOFF_NETLIST, the core extracted) moves that base onto a net of its own and puts a 0 V
-source between it and the loop's net, with a 0 A source into the loop's net. The whole receiver
-is then solved once at its operating point, and two .ac sweeps a loop (the voltage source at 1,
-then the current source at 1, switched with alter) give the loop gain. With a the voltage at the
-helper's base in the first sweep and b the current into it in the second,
+Each loop is broken at its helper's base in a copy of $SIGNOFF_NETLIST: the base moves to a net of
+its own, a 0 V source joins it to the loop's net, and a 0 A source feeds the loop's net. The
+extracted core can carry no probe, so the schematic blocks are probed the same way and their own
+files hold no test sources. With a the voltage at the helper's base while the 0 V source is driven
+at 1, and b the current into the base while the 0 A source is driven at 1,
 
     T = 1 / (a + b) - 1
 
 which is Middlebrook's 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) with Tv = (1 - a)/a and
-Ti = (1 - b)/b, and holds for a break of any impedance and for a loop that passes both ways.
+Ti = (1 - b)/b. It holds whatever the impedance on either side of the break, and when the break
+passes signal both ways.
 """
 
 import os
@@ -352,6 +352,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     deck = write_deck(folder, netlist, os.environ["SIGNOFF_HEADER"])
+    for loop in LOOPS:
+        for kind in ("voltage", "current"):
+            (folder / f"{loop.name}_{kind}.txt").unlink(missing_ok=True)
     log = folder / "bias_loop.log"
     with open(log, "w") as output:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
