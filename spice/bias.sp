@@ -11,7 +11,7 @@ xqh0 hrail iref vbn vss npn13G2 Nx=1
 * helper pulldown, about 50 uA
 xrh0 vbn vss vss rppd w=1u l=72u
 * The helper loop's dominant node is iref, at a few tens of fF it crossed unity near 12 GHz with
-* 25 degrees of margin. 1 pF there brings the crossing near 100 MHz with 89 degrees.
+* 25 degrees of margin. 1 pF there brings the crossing to 90 to 150 MHz with 89 degrees.
 xciref iref vss cap_cmim w=26u l=26u   ; 1 pF
 
 * enable steering
@@ -44,7 +44,7 @@ xmblo iblo p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.
 xmbif ibif p vcc vcc sg13_hv_pmos w=40u l=2u ng=1 as=13.6e-12 ad=13.6e-12 ps=80.7e-6 pd=80.7e-6
 * The IF reference's helper loop in the core has its dominant node on ibif, so its capacitor is
 * placed here and the drawn core stays as it is. Without it that loop crossed unity at 730 MHz
-* with 31 degrees of margin (tt, 27 C), and 1.5 pF brings it near 100 MHz with 65 degrees or more.
+* with 31 degrees of margin (tt, 27 C), and 1.5 pF brings it to 70 to 140 MHz with 64 degrees or more.
 xcibif ibif vss cap_cmim w=32u l=32u   ; 1.5 pF
 xmbsink ns p vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6
 * 5 % wider, for the tails' lower Vce against their reference

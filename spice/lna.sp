@@ -36,7 +36,7 @@ XQa1 ca1 ga1 vss vss npn13G2 Nx=1          ; reference diode, 100 uA
 XQs1 ib1 ib1 ca1 vss npn13G2 Nx=1          ; takes back the helper's Vbe, so xqa1 sits near one Vbe at any current
 XQh1 hrail ib1 ga1 vss npn13G2 Nx=1       ; beta helper on the bias block's rail
 Xrh1 ga1 vss vss rppd w=0.5u l=40u         ; helper pulldown, 40 uA
-Xci1 ib1 vss cap_cmim w=37u l=37u          ; 2 pF, helper loop crosses near 200 MHz, 47 degrees at 5.7 GHz without it
+Xci1 ib1 vss cap_cmim w=37u l=37u          ; 2 pF, helper loop crosses at 150 to 350 MHz, 47 degrees at 5.7 GHz without it
 XQb1 qb1 ga1 vss vss npn13G2 Nx=5          ; 500 uA
 Xrbx1 pd1 qs1 vss rppd w=1u l=2u           ; 600 ohm, takes 0.3 V off XMq1's drain
 XMq1 qs1 vcasc qb1 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=2.4p ps=13.4u pd=6.96u ; cascode, stops qb1 near 1.5 V when the current is gone

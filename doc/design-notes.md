@@ -345,10 +345,11 @@ only MOS and HBT diodes.
 - **Helper loops crossed unity at gigahertz.** Only the tail reference had compensation. The bias
   reference crossed at 11.6 GHz with 25 degrees of margin, the LNA helpers at 5.7 GHz with 47
   degrees and the IF reference at 730 MHz with 31 degrees (tt, 27 C), each with its dominant pole
-  on a node of a few tens of fF. A MIM on each of those nodes now sets the crossing near 100 to
-  250 MHz: 1 pF on iref, 2 pF on ib1 and ib2 in the LNA, and 1.5 pF on ibif. The ibif capacitor
+  on a node of a few tens of fF. A MIM on each of those nodes now sets the crossing between 70 and
+  350 MHz: 1 pF on iref, 2 pF on ib1 and ib2 in the LNA, and 1.5 pF on ibif. The ibif capacitor
   sits in the bias block at its output pin, so the drawn core is unchanged. The least margin is
-  now 64.6 degrees (IF reference, fast corner, 125 C).
+  now 64.6 degrees (IF reference, fast corner, 125 C). The extraction costs that loop about 6
+  degrees (70.5 against 76.7 with the core's schematic, tt, 27 C).
 - **Loop gain negative at low frequency.** ngspice's VBIC puts the electrothermal coupling into .ac
   with the wrong sign. For one npn13G2 unit at 0.1 mA and Vce 0.77 V, the output conductance is
   +4.6 uS from two operating points and from a transient step, but -3.5 uS in .ac below 1 MHz
