@@ -354,10 +354,11 @@ only MOS and HBT diodes.
   with the wrong sign. For one npn13G2 unit at 0.1 mA and Vce 0.77 V, the output conductance is
   +4.6 uS from two operating points and from a transient step, but -3.5 uS in .ac below 1 MHz
   (+0.3 uS above the thermal corner, where self-heating drops out). In the loops whose reference
-  collector sits on a diode, that flipped the sign of the loop gain below about 1 MHz, and the bench
+  collector sits on a diode, that flipped the sign of the loop gain at low frequency, and the bench
   read them as positive feedback. The bench now puts 1 F on every HBT thermal node, which keeps
   the self-heating in the operating point and takes it out of the small signal, so the loop gain is
   that of isothermal devices. At the crossings the two differ by 0.3 degrees of phase at most
   (fast corner, 27 C), because the thermal corner of a unit is near 30 MHz and the crossings lie at
-  40 to 350 MHz. Other .ac runs that read HBTs below a few MHz (the IF gain at 1 kHz
-  in if_path) may carry the same error, which has not been checked.
+  40 to 350 MHz. The if_path bench reads its gain and noise at 1 kHz with the same error. Its deck
+  at tt and 27 C with the thermal nodes held gave 8.58 nV/rtHz against 8.67, 13.61 dB of IF gain
+  against 13.54 and 1.83 GHz against 1.84, so its figures move by about 1%.
