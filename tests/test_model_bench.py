@@ -9,9 +9,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
 from howler_model import bench, decks  # noqa: E402
 from howler_trim import TrimError  # noqa: E402
-from howler_model.measure import (BOLTZMANN, ModelError, corner_frequency, fit_white_flicker, gain_db,  # noqa: E402
-                                  input_white_noise, quad_conversion, read_parameters, read_spectrum,
-                                  write_parameters)
+from howler_model.measure import (BOLTZMANN, ModelError, bit_weights, corner_frequency,  # noqa: E402
+                                  fit_white_flicker, gain_db, input_white_noise, model_offset, noise_factor, quad_conversion,
+                                  read_parameters, read_spectrum, write_parameters)
 
 CASES = Path(__file__).parent / "cases"
 IF_HZ, LO_HZ = 500e6, 60.5e9
@@ -86,6 +86,37 @@ def test_a_pair_without_current_fails():
         quad_conversion(time, zero, zero, zero + 1e-3, zero + 1e-3, LO_HZ, 1e-9, 30)
 
 
+# offset against code
+
+def linear_offset(code):
+    # 3 mV a code through zero at code 31, so 3 mV at mid-scale
+    return 3e-3 * (code - 31)
+
+
+def test_bit_weights_of_a_linear_dac():
+    toggled = [linear_offset(32 ^ (1 << bit)) for bit in range(6)]
+    weights = bit_weights(linear_offset(32), toggled)
+    assert weights == pytest.approx([3e-3 * 2 ** bit for bit in range(6)], abs=1e-12)
+
+
+def test_bit_weights_give_back_every_code():
+    toggled = [linear_offset(32 ^ (1 << bit)) for bit in range(6)]
+    weights = bit_weights(linear_offset(32), toggled)
+    for code in (0, 5, 31, 32, 33, 63):
+        assert model_offset(linear_offset(32), weights, code) == pytest.approx(linear_offset(code), abs=1e-12)
+
+
+def test_a_short_major_carry_shows_in_bit_five():
+    # bit 5 weighs 30 units: code 32 sits below code 31
+    def offset(code):
+        return 3e-3 * ((code & 31) + 30 * (code >> 5)) - 0.1
+    weights = bit_weights(offset(32), [offset(32 ^ (1 << bit)) for bit in range(6)])
+    assert weights[5] == pytest.approx(90e-3)
+    assert model_offset(offset(32), weights, 31) > model_offset(offset(32), weights, 32)
+    with pytest.raises(ModelError):
+        bit_weights(offset(32), [offset(33)] * 5)
+
+
 # IF bandwidth
 
 def test_corner_of_one_pole_on_a_coarse_grid():
@@ -149,6 +180,13 @@ def test_garbled_spectrum_fails(tmp_path):
     (tmp_path / "noise.txt").write_text(text)
     with pytest.raises(TrimError, match="not a number"):
         read_spectrum(tmp_path / "noise.txt", 31, 1, 1e6)
+
+
+def test_noise_factor():
+    # the source's own 0.91 nV/rtHz gives 3 dB
+    assert noise_factor(math.sqrt(4 * BOLTZMANN * 290 * 50)) == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(ModelError):
+        noise_factor(float("nan"))
 
 
 def test_input_white_noise():

@@ -14,8 +14,8 @@ from howler_trim.measure import read_wrdata, window_mean
 from howler_trim.session import Session
 
 from . import decks
-from .measure import (ModelError, corner_frequency, fit_white_flicker, gain_db, input_white_noise,
-                      quad_conversion, read_spectrum, write_parameters)
+from .measure import (ModelError, bit_weights, corner_frequency, fit_white_flicker, gain_db, input_white_noise,
+                      model_offset, noise_factor, quad_conversion, read_spectrum, write_parameters)
 
 LOAD_OHM = 10e3
 MID_CODE = 32
@@ -87,16 +87,15 @@ def block_runs(folder, root, header, netlist, vddd):
         result["rout"] = 1 / (1 / thevenin - 1 / LOAD_OHM)
 
         # each bit toggled from code 32
-        steps = []
+        toggled = []
         for bit in range(6):
-            toggled = MID_CODE ^ (1 << bit)
-            level = vddd if toggled >> bit & 1 else 0
+            code = MID_CODE ^ (1 << bit)
+            level = vddd if code >> bit & 1 else 0
             rest = vddd if MID_CODE >> bit & 1 else 0
             positive, negative = values(run, ["v(ifp)", "v(ifn)"], f"alter vcode{bit} dc={level:g}", "op")
             checked(run, f"alter vcode{bit} dc={rest:g}")
-            change = positive - negative - result["offset_held"]
-            steps.append(change if toggled >> bit & 1 else -change)
-        result["w_pins"] = steps
+            toggled.append(positive - negative)
+        result["w_pins"] = bit_weights(result["offset_held"], toggled, MID_CODE)
 
         # IF transimpedance from the quad emitters, and its bandwidth
         checked(run, "alter @iin[acmag]=1", "alter @vrf[acmag]=0", IF_SWEEP,
@@ -108,6 +107,8 @@ def block_runs(folder, root, header, netlist, vddd):
                                             "let z500 = mag(v(ifp)-v(ifn))")
 
         # front end: differential RF current into the quad emitters per volt on the matched input
+        # Each emitter node takes the secondary winding's and the interwinding capacitor's current,
+        # less the route estimate's. ngspice gives an inductor's current but not a capacitor's.
         p1, p2 = decks.balun_primary(root)
         current, common, impedance = values(
             run, ["fe_current", "fe_common", "quad_in_ohm"],
@@ -125,7 +126,7 @@ def block_runs(folder, root, header, netlist, vddd):
 
         # front end noise factor, and the IF noise at the pins
         (input_noise,) = values(run, ["inoise_spectrum"], f"noise v(xcore.quadp,xcore.quadn) vrf lin 1 {decks.RF_HZ:g} {decks.RF_HZ:g}")
-        result["noise_factor"] = 1 + input_noise ** 2 / (4 * 1.380649e-23 * 290 * 50)
+        result["noise_factor"] = noise_factor(input_noise)
         # a sweep leaves the integrated noise as the current plot, its spectrum just before it
         checked(run, NOISE_SWEEP, "setplot previous", "wrdata if_noise.txt onoise_spectrum")
         result["if_noise"] = read_spectrum(run.folder / "if_noise.txt", NOISE_POINTS, 1, 1e6)
@@ -166,10 +167,18 @@ def conversion_run(folder, root, header, netlist):
     return gain_db(time, positive - negative, decks.IF_HZ, CONVERSION_STOP, CONVERSION_PERIODS)
 
 
-def model_run(folder, parameters):
+def model_run(folder, parameters, scale):
+    """The model's gain on the IF tone, and its pins at three codes against the levels that the
+    parameters were taken from."""
     run = session(folder, "model", decks.model_deck(parameters, MODEL_STOP, MODEL_STEP))
     try:
         checked(run, "run", "wrdata model.txt v(ifp) v(ifn)")
+        for code in (MID_CODE, 0, 63):
+            positive, negative = values(run, ["v(ifp)", "v(ifn)"], f"altermod n1 code={code}", "op")
+            expected = model_offset(parameters["v0"], parameters["w"], code, MID_CODE) / scale
+            if abs(positive - negative - expected) > 1e-6 or abs((positive + negative) / 2 - parameters["vcm"] / scale) > 1e-6:
+                raise ModelError(f"the model's pins at code {code} sit at {positive:.6f} and {negative:.6f} V, "
+                                 f"against an offset of {expected:.6f} V about {parameters['vcm'] / scale:.6f} V")
     finally:
         run.close()
     time, (positive, negative) = read_wrdata(run.folder / "model.txt", 2)
@@ -203,7 +212,7 @@ def main():
         "noise_white": input_white_noise(blocks["noise_factor"], gain_pins, white),
         "noise_flicker": flicker / gain_pins ** 2,
     }
-    parameters["cg_model_db"] = model_run(folder, parameters)
+    parameters["cg_model_db"] = model_run(folder, parameters, scale)
     parameters["cg_transistor_db"] = conversion_run(folder, root, header, netlist)
     write_parameters(folder / "model.json", parameters)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

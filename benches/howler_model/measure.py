@@ -47,6 +47,20 @@ def quad_conversion(time, a_positive, a_negative, b_positive, b_negative, freque
     return amplitude / 2, phase
 
 
+def bit_weights(mid, toggled, mid_code=32):
+    """Output change of each code bit against mid-scale, from the offset at mid_code and the offsets
+    with each bit toggled from it. A bit that is set at mid_code is cleared by the toggle, so its
+    weight is the change reversed."""
+    if len(toggled) != 6:
+        raise ModelError(f"{len(toggled)} toggled offsets for six bits")
+    return [change - mid if mid_code >> bit & 1 == 0 else mid - change for bit, change in enumerate(toggled)]
+
+
+def model_offset(v0, weights, code, mid_code=32):
+    """The model's offset at a code, as its Verilog-A computes it."""
+    return v0 + sum(weight * ((code >> bit & 1) - (mid_code >> bit & 1)) for bit, weight in enumerate(weights))
+
+
 def corner_frequency(frequency, magnitude):
     """First -3 dB point below the response's low-frequency value, interpolated on log axes."""
     frequency = np.asarray(frequency, float)
@@ -90,6 +104,13 @@ def fit_white_flicker(frequency, psd):
         raise ModelError(f"the fit gives white {white:g} and flicker {flicker:g}, which must both be positive")
     residual = float(np.max(np.abs((white + flicker / frequency) / psd - 1)))
     return float(white), float(flicker), residual
+
+
+def noise_factor(input_density):
+    """Noise factor from the input-referred noise (V/rtHz) of a source whose 50 ohm is noiseless."""
+    if not input_density > 0:
+        raise ModelError(f"an input noise of {input_density!r} V/rtHz")
+    return 1 + input_density ** 2 / (4 * BOLTZMANN * T0 * SOURCE_OHM)
 
 
 def input_white_noise(noise_factor, gain, if_white):
