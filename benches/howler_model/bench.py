@@ -185,6 +185,12 @@ def model_run(folder, parameters, scale):
     return gain_db(time, positive - negative, decks.IF_HZ, MODEL_STOP, MODEL_PERIODS)
 
 
+def cpu_s():
+    """CPU time of the ngspice runs so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     root = Path(__file__).resolve().parents[2]
@@ -192,7 +198,9 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     units = decks.quad_units(Path(netlist).read_text())
 
+    spent = [("block runs", cpu_s())]
     blocks = block_runs(folder, root, header, netlist, vddd)
+    spent.append(("LO-only run", cpu_s()))
     quad, offset, settle, common = lo_run(folder, root, header, netlist, units)
 
     # the pins see the model's open-circuit levels through rout into the 10 kohm loads
@@ -212,10 +220,12 @@ def main():
         "noise_white": input_white_noise(blocks["noise_factor"], gain_pins, white),
         "noise_flicker": flicker / gain_pins ** 2,
     }
+    spent.append(("model", cpu_s()))
     parameters["cg_model_db"] = model_run(folder, parameters, scale)
+    spent.append(("conversion transient", cpu_s()))
     parameters["cg_transistor_db"] = conversion_run(folder, root, header, netlist)
+    spent.append(("", cpu_s()))
     write_parameters(folder / "model.json", parameters)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print("model parameters from block runs on the extracted core; model gain against the conversion transient")
     print(f"front end, A per V on the matched input at 61 GHz: fe_gain = {blocks['fe_siemens']:.6g}")
@@ -239,5 +249,7 @@ def main():
     print(f"cg_transistor_db = {parameters['cg_transistor_db']:.4f}")
     print(f"cg_model_db = {parameters['cg_model_db']:.4f}")
     print(f"cg_error_db = {abs(parameters['cg_model_db'] - parameters['cg_transistor_db']):.4f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    for (name, start), (_, stop) in zip(spent, spent[1:]):
+        print(f"CPU of the {name}: {stop - start:.1f} s")
+    print(f"cpu_s = {spent[-1][1]:.1f}")
     return 0

@@ -333,3 +333,44 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 - **Hold margin at the outputs is thin.** The worst hold slack at the fast corner, 0.116 ns, is at
   the code outputs, whose minimum output delay is zero. The flow's one extraction serves both
   corners, so the margin could shrink with minimum RC.
+
+## Baseband model
+
+The model bench (benches/howler_model, bench `model`) takes the model's parameters from block runs
+of the receiver at each corner, with the core extracted, and writes them to model.json in its run
+folder. The gain is the product of three block figures: the front end's differential current into
+the quad emitters per volt on the matched input (.ac at 61 GHz, the LO held at its positive peak by
+DC through the buffer's base feed), the quad's conversion (half the first Fourier coefficient of its
+switching function, from its units' collector currents in a 2 ns LO-only run), and the IF
+transimpedance from the quad emitters to the pins at 1 kHz. The model then runs on 1 mV at 500 MHz
+into the real IF load, and its gain is compared with the conversion transient. The figures below
+are from `signoff sim signoff/howler_rx.toml model --corner C`, each at its corner's own temperature,
+with other simulations running beside it on the same machine.
+
+| Corner | Front end | Quad | IF | fp | Extracted core | Model | Error | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 85.3 mA/V | 0.602 | 380 Ω | 1.83 GHz | 25.41 dB | 25.48 dB | 0.07 dB | 306 s |
+| slow, -40 C | 89.6 mA/V | 0.608 | 439 Ω | 1.66 GHz | 27.03 dB | 27.18 dB | 0.16 dB | 326 s |
+| fast, 125 C | 77.9 mA/V | 0.586 | 321 Ω | 1.90 GHz | 22.87 dB | 22.98 dB | 0.12 dB | 354 s |
+
+The quad converts 0.4 to 0.7 dB below ideal switching (2/pi = 0.637), and the product needed no
+refinement. Taken with the IF .ac's own value at 500 MHz, the product reads 0.23 to 0.30 dB above
+the transient. We put that down to holding the quad at one phase and to a quasi-static switching
+function, and have not separated the two. The model takes 0.15 to 0.19 dB more at 500 MHz than
+the IF path does (its one pole, and rout into the 2 pF), so it lands closer than the product. A
+bench run took 306 to 354 CPU seconds. A repeat at tt took 331 s, of which 49 s went to the block
+runs, 65 s to the LO-only run and 216 s to the conversion transient.
+
+- **Offset read before the IF had settled.** The first LO-only run ended at 1.5 ns and read the
+  offset over its last 30 LO periods. The IF common mode was still rising there (about 30 mV over
+  the first nanosecond, as the bias lines take up the LO), and the offset moved by 0.42 mV between
+  the last two windows at tt. The run now ends at 2 ns and reads 20 periods, and the offset moves
+  by 0.004 mV (tt), 0.016 mV (slow) and 0.007 mV (fast) between the last two windows.
+- **A single-frequency .noise leaves one plot.** A .noise sweep leaves its spectrum and then the
+  integrated noise, which becomes the current plot, while a single frequency leaves only the
+  spectrum, so the first read of the IF spectrum found no vector. The bench reads the sweep after
+  `setplot previous` and checks the number and span of the points that it read.
+- **Decks of the bench fail when run by hand.** ngspice finds the kit's OSDI devices and the
+  compiled model through the .spiceinit that signoff writes (SPICE_USERINIT_DIR), so a deck run
+  outside it stops at the first MOS with "Unable to find definition of model". Run the bench
+  through `signoff sim`, or point SPICE_USERINIT_DIR at build/signoff/howler_rx.sim.model/spice.
