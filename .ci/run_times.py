@@ -9,13 +9,14 @@ from pathlib import Path
 def run_times(top):
     """{(configuration, bench): [seconds, ...]} for every run folder under top.
 
-    A run folder holds run.log.cmd, written when the run starts, and run.log, written to the end.
-    Each run is one ngspice thread, so the time between the two is its CPU time as long as no
-    more runs than cores go side by side.
+    A deck's run folder holds run.log.cmd, written when the run starts, and run.log, written to the
+    end; a command bench's holds command.log.cmd and command.log. Each run is one ngspice thread,
+    so the time between the two is its CPU time as long as no more runs than cores go side by side.
     """
     times = defaultdict(list)
-    for command in sorted(Path(top).glob("*/**/run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = sorted(Path(top).glob("*/**/run.log.cmd")) + sorted(Path(top).glob("*/**/command.log.cmd"))
+    for command in commands:
+        log = command.with_suffix("")
         if not log.exists():
             raise RuntimeError(f"{command.parent}: a run with no log")
         parts = command.relative_to(top).parts

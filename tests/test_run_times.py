@@ -9,20 +9,20 @@ run_times = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run_times)
 
 
-def make_run(top, config, bench, condition, seconds, log=True):
+def make_run(top, config, bench, condition, seconds, log=True, name="run.log"):
     folder = top / config / "spec" / bench / condition
     folder.mkdir(parents=True)
-    command = folder / "run.log.cmd"
+    command = folder / f"{name}.cmd"
     command.write_text("ngspice -b run.sp\n")
     os.utime(command, (1000.0, 1000.0))
     if log:
-        (folder / "run.log").write_text("done\n")
-        os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+        (folder / name).write_text("done\n")
+        os.utime(folder / name, (1000.0 + seconds, 1000.0 + seconds))
 
 
 def test_times_by_bench(tmp_path):
-    make_run(tmp_path, "howler_rx", "trim", "tt_s1", 400)
-    make_run(tmp_path, "howler_rx", "trim", "tt_s2", 350)
+    make_run(tmp_path, "howler_rx", "trim", "tt_s1", 400, name="command.log")
+    make_run(tmp_path, "howler_rx", "trim", "tt_s2", 350, name="command.log")
     make_run(tmp_path, "howler_rx", "if_path", "tt_temp_27", 30)
     make_run(tmp_path, "howler_core", "core_noise", "tt_temp_27", 45)
     times = run_times.run_times(tmp_path)
@@ -36,7 +36,7 @@ def test_times_by_bench(tmp_path):
 
 
 def test_run_without_log_fails(tmp_path):
-    make_run(tmp_path, "howler_rx", "trim", "tt_s1", 400, log=False)
+    make_run(tmp_path, "howler_rx", "trim", "tt_s1", 400, log=False, name="command.log")
     with pytest.raises(RuntimeError):
         run_times.run_times(tmp_path)
 
