@@ -1,13 +1,13 @@
 """Trim of one corner and mismatch sample on transistors: measure, choose, verify, hold."""
 
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 
-from .measure import TrimError, read_wrdata, window_mean
-from .search import MID_CODE, drift_mv, pick_code, spare_pct
+from .measure import TrimError, printed_value, read_wrdata, window_mean
+from .model import ModelCircuit, bit_weights, fit, search_and_verify, step_code, toggled_codes
+from .search import MID_CODE, drift_mv, spare_pct
 from .session import Session
 from .thermal import final_temperature, hbt_groups, thermal_tau
 
@@ -18,7 +18,7 @@ LO_HZ = 60.5e9
 # and moved by at most 0.019 mV from the 30 periods before, in four sessions (tt samples 1 and 2,
 # slow and fast sample 2); runs of 30 ns at mid code (tt and fast sample 2) read within 0.04 mV of
 # their value at 30 ns. A run at a code 16 steps from mid-scale rings for longer (0.11 mV between
-# windows at 2.75 ns in the CI run at 9efda0e), which is why the DAC step is not read with the LO.
+# windows at 2.75 ns in the CI run at 9efda0e).
 STOP = 2.5e-9
 STEP = 1e-12
 WINDOW_PERIODS = 30
@@ -47,7 +47,6 @@ TOP, TOP_PATH = "howler_rx", "xrx"
 # trickle of a disabled branch.
 BASE_OPTIONS = "rshunt=1e12 gmin=1e-10"
 RETRY_OPTIONS = ["gmin=1e-9", "rshunt=1e9", "rshunt=1e9 gmin=1e-9"]
-STEP_CODES = 16
 HOLD_POINTS = [(2.375, -40), (2.375, 125), (2.625, -40), (2.625, 125)]
 
 FIXTURE = """
@@ -140,10 +139,13 @@ def thermal_lines(groups):
     return "\n".join(lines)
 
 
+TITLE = "howler-rx trim session"
+
+
 def write_deck(folder, root, groups):
     deck = Path(folder) / "trim_session.sp"
     text = "\n".join([
-        "howler-rx trim session",
+        TITLE,
         ".options klu",
         f".options {BASE_OPTIONS}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -160,13 +162,7 @@ def write_deck(folder, root, groups):
 
 def printed_values(text, names):
     """Values of vectors that ngspice's print wrote as 'name = value', in the order of names."""
-    values = []
-    for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
-        if match is None:
-            raise TrimError(f"ngspice printed no value for {name}")
-        values.append(float(match.group(1)))
-    return values
+    return [printed_value(text, name) for name in names]
 
 
 class Trim:
@@ -185,6 +181,8 @@ class Trim:
         self.op_k = {}
         self.final_k = {}
         self.reference = None
+        self.readings = {}
+        self.vcm = None
         # how far a set temperature was from the estimate made here from the waveform, and how far
         # the units' temperatures still moved after they were set
         self.set_error_k = 0.0
@@ -225,6 +223,7 @@ class Trim:
         printed = self._run(self._setup(code, vdd, temp), ["op", f"print v(ifp) v(ifn) {' '.join(temperatures)}"], where)
         positive, negative, *rises = printed_values(printed, ["v(ifp)", "v(ifn)", *temperatures])
         self.op_k.setdefault((vdd, temp), rises)
+        self.vcm = (positive + negative) / 2
         if self.tau is None:
             # after an analysis, so that showmod prints what the model set-up made of rth and cth
             self.tau = thermal_tau(self.session.command(
@@ -251,7 +250,14 @@ class Trim:
         return [value + here - there for value, here, there in zip(final, self.op_k[key], op)]
 
     def offset_mv(self, code, vdd, temp):
-        """Differential output offset in mV at a code, supply and temperature, with the LO running."""
+        """Differential output offset in mV at a code, supply and temperature, with the LO running.
+        A point already run is not run again."""
+        key = (code, vdd, temp)
+        if key not in self.readings:
+            self.readings[key] = self._lo_run(code, vdd, temp)
+        return self.readings[key]
+
+    def _lo_run(self, code, vdd, temp):
         # A fresh operating point each time, because one started from the end of a transient at
         # another code fails to converge. The fixed seed draws the same mismatch after the reset.
         where = f"at code {code}, {vdd:g} V, {temp:g} C"
@@ -296,27 +302,47 @@ def main():
     groups = hbt_groups(netlist, TOP, TOP_PATH)
     trim = Trim(Session(write_deck(folder, root, groups), folder), vddd, groups)
     try:
-        # untrimmed offset with the LO, and the DAC step from two operating points with the LO off
-        dc_mid = trim.dc_offset_mv(MID_CODE, vdd, temp)
-        untrimmed = trim.offset_mv(MID_CODE, vdd, temp)
-        other = MID_CODE - STEP_CODES if untrimmed > 0 else MID_CODE + STEP_CODES - 1
-        step = (trim.dc_offset_mv(other, vdd, temp) - dc_mid) / (other - MID_CODE)
-        code = pick_code(untrimmed, step)
+        # The model is loaded before the receiver's first run, so that every run of the receiver
+        # follows the same sequence of circuit loads.
+        model = ModelCircuit(trim.session, folder, TITLE)
 
-        # verify on transistors; at mid-scale the untrimmed run is the verifying run
-        trimmed = untrimmed if code == MID_CODE else trim.offset_mv(code, vdd, temp)
+        # relative bit weights, LO off
+        dc_mid = trim.dc_offset_mv(MID_CODE, vdd, temp)
+        vcm = trim.vcm
+        relative = bit_weights(dc_mid, [trim.dc_offset_mv(code, vdd, temp) for code in toggled_codes()])
+
+        # untrimmed offset and the DAC step, LO running
+        untrimmed = trim.offset_mv(MID_CODE, vdd, temp)
+        other = step_code(untrimmed, sum(relative))
+        fitted = fit(untrimmed, other, trim.offset_mv(other, vdd, temp), relative)
+
+        # search on the model, verify on transistors
+        model.fit, model.vcm = fitted, vcm
+        outcome = search_and_verify(model.search, lambda code: trim.offset_mv(code, vdd, temp), fitted.step)
+
+        # the same mismatch draw after the model's searches
+        again = trim.dc_offset_mv(MID_CODE, vdd, temp)
+        if abs(again - dc_mid) > 1e-3:
+            raise TrimError(f"the LO-off offset at code {MID_CODE} moved from {dc_mid:.5f} to {again:.5f} mV "
+                            "after the model circuit was used")
 
         # hold the code over supply and temperature
-        held = [trim.offset_mv(code, hold_vdd, hold_temp) for hold_vdd, hold_temp in HOLD_POINTS]
+        held = [trim.offset_mv(outcome.code, hold_vdd, hold_temp) for hold_vdd, hold_temp in HOLD_POINTS]
     finally:
         trim.session.close()
 
     print(f"untrimmed_mv = {untrimmed:.4f}")
-    print(f"step_mv = {step:.4f}")
-    print(f"code = {code}")
-    if code != MID_CODE:
-        # the step with the LO running, from the untrimmed and verifying runs, as a check of the one used
-        print(f"step with the LO from the verifying run: {(trimmed - untrimmed) / (code - MID_CODE):.4f} mV")
+    print(f"step run at code {other}: {fitted.offset(other):.4f} mV")
+    print(f"step_mv = {fitted.step:.4f}")
+    print(f"bit weights with the LO, mV: {' '.join(f'{weight:.4f}' for weight in fitted.weights)}")
+    print(f"LO-off weights scaled by {fitted.weights[5] / relative[5]:.5f} to the LO step")
+    print(f"model search steps: {model.steps}")
+    print(f"code = {outcome.code}")
+    print(f"model_mv = {outcome.predicted:.4f}")
+    print(f"refits = {outcome.refits}")
+    for (code, hold_vdd, hold_temp), value in trim.readings.items():
+        if (hold_vdd, hold_temp) == (vdd, temp):
+            print(f"LO run at code {code}: {value:.4f} mV")
     for (hold_vdd, hold_temp), value in zip(HOLD_POINTS, held):
         print(f"held at {hold_vdd:g} V {hold_temp:g} C: {value:.4f} mV")
     print(f"operating points tried again: {trim.retries}")
@@ -326,9 +352,7 @@ def main():
     print(f"largest difference of a set temperature from its estimate: {trim.set_error_k:.5f} K")
     print(f"largest miss of a set temperature: {trim.thermal_miss_k:.4f} K")
     print(f"cpu_s = {trim.session.cpu_s:.1f}")
-    print(f"offset_mv = {abs(trimmed):.4f}")
-    print(f"spare_pct = {spare_pct(untrimmed, step):.2f}")
-    print(f"drift_mv = {drift_mv(trimmed, held):.4f}")
+    print(f"offset_mv = {abs(outcome.offset):.4f}")
+    print(f"spare_pct = {spare_pct(untrimmed, fitted.step):.2f}")
+    print(f"drift_mv = {drift_mv(outcome.offset, held):.4f}")
     return 0
-
-

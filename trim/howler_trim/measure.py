@@ -23,6 +23,20 @@ def check_log(text):
         raise TrimError(f"ngspice: {line.strip()}")
 
 
+# as print writes a value: a mantissa and a two-digit exponent, so a number cut short does not pass
+_PRINTED = r"[-+]?\d\.\d+e[-+]\d\d"
+
+
+def printed_value(text, name):
+    """The value that ngspice's print wrote as 'name = value'."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S*)\s*$", text, re.M | re.I)
+    if match is None:
+        raise TrimError(f"ngspice printed no value for {name}")
+    if not re.fullmatch(_PRINTED, match.group(1)):
+        raise TrimError(f"ngspice printed {match.group(1)!r} for {name}")
+    return float(match.group(1))
+
+
 def read_wrdata(path, count):
     """Read a wrdata file of count vectors. Returns (time, [vector, ...])."""
     try:
