@@ -190,18 +190,26 @@ def test_circuit_numbers_from_setcirc():
 
 
 class FakeSession:
-    """Answers the model circuit's commands as ngspice printed them."""
+    """Answers the model circuit's commands as ngspice printed them. Each listing swaps the
+    circuits' numbers, as a reset of the receiver does."""
 
-    def __init__(self, op_text):
+    def __init__(self, op_text, titles=("howler-rx baseband model", "howler-rx trim session")):
         self.sent = []
         self.op_text = op_text
+        self.titles = list(titles)
+        self.current = None
 
     def command(self, *lines):
         self.sent += lines
         if lines[0].startswith("source"):
+            self.current = "howler-rx baseband model"
             return "Circuit: howler-rx baseband model\n"
         if lines == ("setcirc",):
-            return (CASES / "model_setcirc.log").read_text()
+            self.titles.reverse()
+            return "List of circuits loaded:\n" + "".join(f"\t{number}\t{title}\n" for number, title in enumerate(self.titles, 1))
+        if lines[0].startswith("setcirc "):
+            self.current = self.titles[int(lines[0].split()[1]) - 1]
+            return f"\t{self.current}\n"
         return self.op_text if "op" in lines else ""
 
 
@@ -209,14 +217,26 @@ def test_model_gets_one_altermod_per_parameter(tmp_path):
     session = FakeSession("vd = 2.0000000000e-02\n")
     model = ModelCircuit(session, tmp_path, "howler-rx trim session")
     assert (tmp_path / "trim_model.sp").read_text() == deck_text()
+    assert session.current == "howler-rx trim session"
     model.fit, model.vcm = fit(20.0, 16, -28.0, weights(32)), 1.19
     model.load(0.0)
     alters = [line for line in session.sent if line.startswith("altermod")]
     assert len(alters) == 8 and all(len(line.split()) == 3 for line in alters)
     # 20 mV at the pins is 20 / (10 k / 10.05 k) in the model
     assert "altermod bbmod v0=0.0201" in alters
-    assert session.sent[-1] == "setcirc 2"
     assert model.offset_mv(32) == pytest.approx(20.0)
+
+
+def test_search_switches_to_the_model_and_back_by_title(tmp_path):
+    session = FakeSession("vd = 2.0000000000e-02\n")
+    model = ModelCircuit(session, tmp_path, "howler-rx trim session")
+    model.fit, model.vcm = fit(20.0, 16, -28.0, weights(32)), 1.19
+    switched = []
+    model.switch = lambda title: (switched.append(title), ModelCircuit.switch(model, title))
+    with pytest.raises(TrimError):
+        model.search(0.0)
+    assert switched == ["howler-rx baseband model", "howler-rx trim session"]
+    assert session.current == "howler-rx trim session"
 
 
 def test_model_without_a_fit_fails(tmp_path):

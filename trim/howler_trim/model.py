@@ -130,14 +130,11 @@ class ModelCircuit:
 
     def __init__(self, session, folder, home):
         self.session = session
+        self.home = home
         deck = Path(folder) / "trim_model.sp"
         deck.write_text(deck_text())
         if f"Circuit: {MODEL_TITLE}" not in session.command(f"source {deck.resolve()}"):
             raise TrimError(f"ngspice loaded no model circuit from {deck}")
-        numbers = circuit_numbers(session.command("setcirc"))
-        if MODEL_TITLE not in numbers or home not in numbers:
-            raise TrimError(f"setcirc listed {sorted(numbers)}, not the model and {home!r}")
-        self.number, self.home_number = numbers[MODEL_TITLE], numbers[home]
         self.fit = None
         self.vcm = None
         self.shift = 0.0
@@ -145,10 +142,19 @@ class ModelCircuit:
         self.cache = {}
         # the fraction of the model's own offset that reaches the pins
         self.division = LOAD_OHMS / (LOAD_OHMS + ROUT_OHMS)
-        session.command(f"setcirc {self.home_number}")
+        self.switch(home)
+
+    def switch(self, title):
+        """Make a circuit the current one. Its number is looked up each time, because a reset of
+        the receiver loads it again under a new number."""
+        numbers = circuit_numbers(self.session.command("setcirc"))
+        if title not in numbers:
+            raise TrimError(f"setcirc listed {sorted(numbers)}, not {title!r}")
+        if title not in self.session.command(f"setcirc {numbers[title]}"):
+            raise TrimError(f"setcirc {numbers[title]} did not make {title!r} the current circuit")
 
     def load(self, shift):
-        """The fit with v0 moved by shift, and the pins' common mode (V)."""
+        """The fit with v0 moved by shift, and the pins' common mode (V), into the current circuit."""
         if self.fit is None or self.vcm is None:
             raise TrimError("the model circuit has no fit to load")
         self.shift, self.cache = shift, {}
@@ -157,24 +163,30 @@ class ModelCircuit:
         # altermod takes the first parameter of its line alone, so each gets its own line
         settings = [f"altermod bbmod {name}={1e-3 * value / self.division:.9g}" for name, value in zip(names, values)]
         settings.append(f"altermod bbmod vcm={self.vcm:.6g}")
-        self.session.command(f"setcirc {self.number}", *settings, f"setcirc {self.home_number}")
+        self.session.command(*settings)
 
     def offset_mv(self, code):
+        """The pins' offset at a code, from an operating point of the current circuit."""
         if code not in self.cache:
             self.steps += 1
-            printed = self.session.command(f"setcirc {self.number}", f"altermod bbmod code={code}", "op",
-                                           "let vd = v(ifp) - v(ifn)", "print vd", f"setcirc {self.home_number}")
+            printed = self.session.command(f"altermod bbmod code={code}", "op", "let vd = v(ifp) - v(ifn)", "print vd")
             self.cache[code] = 1e3 * printed_value(printed, "vd")
         return self.cache[code]
 
     def search(self, shift):
         """Load the fit with v0 moved by shift, check it at the pins, and search it. Returns the code
         and the model's offset there."""
-        self.load(shift)
-        for code in (MID_CODE, 0, TOP_CODE):
-            expected = self.fit.offset(code) + shift
-            if abs(self.offset_mv(code) - expected) > 1e-3 * max(1.0, abs(expected)):
-                raise TrimError(f"the model circuit reads {self.offset_mv(code):.4f} mV at code {code}, "
-                                f"where its fit gives {expected:.4f} mV")
-        code = binary_search(self.offset_mv)
-        return code, self.offset_mv(code)
+        if self.fit is None or self.vcm is None:
+            raise TrimError("the model circuit has no fit to load")
+        self.switch(MODEL_TITLE)
+        try:
+            self.load(shift)
+            for code in (MID_CODE, 0, TOP_CODE):
+                expected = self.fit.offset(code) + shift
+                if abs(self.offset_mv(code) - expected) > 1e-3 * max(1.0, abs(expected)):
+                    raise TrimError(f"the model circuit reads {self.offset_mv(code):.4f} mV at code {code}, "
+                                    f"where its fit gives {expected:.4f} mV")
+            code = binary_search(self.offset_mv)
+            return code, self.offset_mv(code)
+        finally:
+            self.switch(self.home)
