@@ -14,12 +14,11 @@ from .thermal import final_temperature, hbt_groups, thermal_tau
 LO_HZ = 60.5e9
 # Each run starts from an operating point without the LO. Its last 30 LO periods give the offset,
 # and the 30 before them the settling figure. With every HBT's temperature set in the run (below),
-# the offset read over 30 periods ending at 2.5 ns was within 0.009 mV of that ending at 2.75 ns
-# and moved by at most 0.019 mV from the 30 periods before, in four sessions (tt samples 1 and 2,
-# slow and fast sample 2); runs of 30 ns at mid code (tt and fast sample 2) read within 0.04 mV of
-# their value at 30 ns. A run at a code 16 steps from mid-scale rings for longer (0.11 mV between
-# windows at 2.75 ns in the CI run at 9efda0e).
-STOP = 2.5e-9
+# the offset read over 30 periods ending at 2.25 ns was within 0.009 mV of that ending at 2.5 ns in
+# 26 runs of four tt sessions (samples 1 and 2, with and without the model search); runs of 30 ns at mid code (tt and fast sample 2) read within
+# 0.04 mV of their value at 30 ns. The step's run, 15 or 16 codes from mid-scale, settles last
+# (0.08 mV from the 30 periods before at 2.25 ns), which is 0.2% of the step it measures.
+STOP = 2.25e-9
 STEP = 1e-12
 WINDOW_PERIODS = 30
 # Every HBT's thermal node is set once in each run, by elements in the deck (thermal_lines): over
