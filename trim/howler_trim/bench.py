@@ -15,9 +15,10 @@ LO_HZ = 60.5e9
 # Each run starts from an operating point without the LO. Its last 30 LO periods give the offset,
 # and the 30 before them the settling figure. With every HBT's temperature set in the run (below),
 # the offset read over 30 periods ending at 2.25 ns was within 0.009 mV of that ending at 2.5 ns in
-# 26 runs of four tt sessions (samples 1 and 2, with and without the model search); runs of 30 ns at mid code (tt and fast sample 2) read within
-# 0.04 mV of their value at 30 ns. The step's run, 15 or 16 codes from mid-scale, settles last
-# (0.08 mV from the 30 periods before at 2.25 ns), which is 0.2% of the step it measures.
+# 26 runs of four tt sessions (samples 1 and 2, with and without the model search); runs of 30 ns
+# at mid code (tt and fast sample 2) read within 0.04 mV of their value at 30 ns. The step's run,
+# 15 or 16 codes from mid-scale, settles last (0.08 mV from the 30 periods before at 2.25 ns),
+# about 0.2% of the change that it measures.
 STOP = 2.25e-9
 STEP = 1e-12
 WINDOW_PERIODS = 30

@@ -54,11 +54,15 @@ signoff/pending.
 | Input P1dB (stretch) | at least -35 dBm | -17.2 dBm | tt, 27 C | extracted core |
 
 The disabled channel draws 3.25 to 4.07 mA from vcc, and its IF pins sit at 1.81 to 2.02 V, about
-200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim reads each offset
-in the last 30 LO periods of a 2.5 ns run, in which every HBT's self-heating is estimated from the
-30 periods before 1 ns and set there (trim/howler_trim/thermal.py), and takes the DAC step from two
-operating points with the LO off. Over the 24 sessions the reading moved by 0.007 to 0.050 mV from
-the 30 periods before (settle_mv). Crossed corners (slow with the high
+200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim reads each offset in
+the last 30 LO periods of a short run with the LO, in which every HBT's self-heating is estimated
+from the 30 periods before 1 ns and set there (trim/howler_trim/thermal.py). In that CI run the
+runs ended at 2.5 ns, the DAC step came from two operating points with the LO off, and over the 24
+sessions the reading moved by 0.007 to 0.050 mV from the 30 periods before (settle_mv). Since then
+the trim takes the DAC step from a run of its own with the LO, 16 codes down or 15 up, and
+binary-searches the code on the baseband model, which it loads as a second circuit of the same
+ngspice session (trim/howler_trim/model.py), and its runs end at 2.25 ns. The trim rows in the
+table are still those of the CI run. Crossed corners (slow with the high
 supply, fast with the low supply, passives against transistors) were run once outside CI, and
 nothing failed there: doc/crossed-corners.md has the figures and the commands.
 

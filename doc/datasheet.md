@@ -21,13 +21,19 @@ The channel is off after reset, with the trim code at 32. The control logic (how
 50 MHz clock) takes the code on the rising edge of en, turns the bias on and raises ready 256 clock
 cycles (5.1 us) later, well after the bias has settled. A code written while en is high is ignored.
 ready falls as soon as en falls, and any low level on en, however short, restarts the sequence with
-the code present at the rising edge. The tester trims the channel in three steps: it measures the
-output offset at code 32 with the LO running and the DAC step from the output at two codes with the
-LO off, picks the code that cancels the offset, and verifies it with the LO running. The step is the
-DAC current through the IF amplifier, and in simulation it reads the same with the LO running to
-within 0.08% (six sessions against the CI run at 9efda0e, doc/design-notes.md). Most of the offset comes from Vbe mismatch and grows with absolute
-temperature, and so does the DAC current, so the code found at 27 C keeps the offset within a few mV
-from -40 to 125 C (the offset drift row below).
+the code present at the rising edge.
+
+The tester trims the channel once, at 27 C and 2.5 V. It measures the output offset at code 32 with
+the LO running and RF terminated, and again at code 16 or 47, whichever side cancels that offset,
+which gives the DAC step. The weight of each code bit comes from the output with the LO off, one bit
+toggled at a time from code 32, scaled to that step. These fit the offset part of the baseband model
+(v0 and one weight a bit), the code is binary-searched on the model, and the tester verifies it with
+the LO running. Where the verified offset misses the model's prediction by more than 0.3 of a step,
+v0 is refitted and the search and verification run once more, and the better code is kept. Because
+each bit has its own weight, a major carry that is short of a unit is searched correctly. Most of the
+offset comes from Vbe mismatch and grows with absolute temperature, and so does the DAC current, so
+the code found at 27 C keeps the offset within a few mV from -40 to 125 C (the offset drift row
+below).
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -157,8 +163,8 @@ layout/howler_core.py and `make layout-plot` draws the picture.
 - While disabled the IF followers keep a trickle, the IF pins sit near 2 V and each drives about
   200 uA into its 10 kohm load. A receiver that needs the pins low while the channel is off must
   disconnect its own inputs.
-- The baseband model, and with it the 1 s Doppler record and its SNR, is not built yet. The trim
-  picks its code from the measured offset and DAC step instead of a search on the model.
+- The baseband model's gain, pole and noise from block runs, and with them the 1 s Doppler record
+  and its SNR, are not built yet. The trim fits and searches only the model's offset against code.
 - Every HBT self-heats, and from an operating point without the LO the units' temperatures take
   tens of ns to reach those with the LO running. The trim bench estimates them within each run and
   sets them at 1 ns (trim/howler_trim/thermal.py); a bench that starts the LO from a plain
