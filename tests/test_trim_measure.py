@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from howler_trim import TrimError, binary_search, check_log, drift_mv, pick_code, read_wrdata, spare_pct, tone, window_mean
-from howler_trim.session import finished
+from howler_trim.session import finished, process_cpu_s
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 500e6
@@ -156,3 +156,16 @@ def test_binary_search_on_a_non_monotonic_response():
     table[32] = -4.5
     table[30] = -1.2
     assert binary_search(table.__getitem__) == 30
+
+
+# CPU time of the ngspice process
+
+def test_cpu_time_from_a_process_status():
+    stat = "4242 (ngspice (x)) S 1 4242 4242 0 -1 4194304 105 0 0 0 2500 310 0 0 20 0 1 0 348876 3366912 430"
+    assert process_cpu_s(stat, 100) == pytest.approx(28.1)
+
+
+@pytest.mark.parametrize("stat", ["4242 (ngspice) S 1 4242", "4242 (ngspice) S 1 4242 4242 0 -1 4194304 105 0 0 0 25x0 310 0"])
+def test_a_cut_or_garbled_process_status_fails(stat):
+    with pytest.raises(TrimError):
+        process_cpu_s(stat, 100)

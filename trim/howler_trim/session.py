@@ -1,5 +1,6 @@
 """One ngspice process driven through its pipe, so that every run shares one mismatch draw."""
 
+import os
 import re
 import resource
 import subprocess
@@ -12,6 +13,18 @@ def finished(line, mark):
     """Whether a line of ngspice output is the echo of mark, and not the command that asked for it."""
     # After an error ngspice resets its prompt and prints the echo behind it, on the same line
     return re.fullmatch(rf"(ngspice \d+ -> )?{re.escape(mark)}", line.strip()) is not None
+
+
+def process_cpu_s(stat, ticks):
+    """User and system CPU seconds from a line of /proc/PID/stat."""
+    # the command name, in parentheses, may hold spaces and parentheses of its own
+    fields = stat[stat.rfind(")") + 2:].split()
+    if len(fields) < 13:
+        raise TrimError(f"a process status of {len(fields)} fields after the name")
+    try:
+        return (int(fields[11]) + int(fields[12])) / ticks
+    except ValueError:
+        raise TrimError("a process status whose CPU times are not numbers") from None
 
 
 class Session:
@@ -49,6 +62,14 @@ class Session:
         self.log.flush()
         check_log(text)
         return text
+
+    def cpu_now(self):
+        """CPU seconds that ngspice has used so far."""
+        try:
+            stat = Path(f"/proc/{self.process.pid}/stat").read_text()
+        except OSError as error:
+            raise TrimError(f"no CPU time for ngspice: {error.strerror}") from None
+        return process_cpu_s(stat, os.sysconf("SC_CLK_TCK"))
 
     def close(self):
         try:
