@@ -183,7 +183,7 @@ class Trim:
         self.reference = None
         self.readings = {}
         self.vcm = None
-        self.lo_cpu_s = 0.0
+        self.run_cpu_s = []
         # how far a set temperature was from the estimate made here from the waveform, and how far
         # the units' temperatures still moved after they were set
         self.set_error_k = 0.0
@@ -255,9 +255,7 @@ class Trim:
         A point already run is not run again."""
         key = (code, vdd, temp)
         if key not in self.readings:
-            start = self.session.cpu_now()
             self.readings[key] = self._lo_run(code, vdd, temp)
-            self.lo_cpu_s += self.session.cpu_now() - start
         return self.readings[key]
 
     def _lo_run(self, code, vdd, temp):
@@ -269,7 +267,9 @@ class Trim:
         name = f"run{self.runs}.txt"
         vectors = ["v(ifp)", "v(ifn)", *[f"v({node})" for node in self.nodes]]
         analysis = [f"save {' '.join(vectors)}", f"tran {STEP} {STOP}", f"wrdata {name} {' '.join(vectors)}"]
+        before = self.session.cpu_now()
         self._run(self._setup(code, vdd, temp, start), analysis, where)
+        self.run_cpu_s.append(self.session.cpu_now() - before)
         time, (positive, negative, *rises) = read_wrdata(self.session.folder / name, len(vectors))
 
         # the groups' temperatures set in the run, against the same estimate made here from its waveform
@@ -321,10 +321,10 @@ def main():
 
         # search on the model, verify on transistors
         model.fit, model.vcm = fitted, vcm
-        lo_before = trim.lo_cpu_s
+        runs_before = len(trim.run_cpu_s)
         start = trim.session.cpu_now()
         outcome = search_and_verify(model.search, lambda code: trim.offset_mv(code, vdd, temp), fitted.step)
-        model_cpu_s = trim.session.cpu_now() - start - (trim.lo_cpu_s - lo_before)
+        model_cpu_s = trim.session.cpu_now() - start - sum(trim.run_cpu_s[runs_before:])
 
         # the same mismatch draw after the model's searches
         again = trim.dc_offset_mv(MID_CODE, vdd, temp)
@@ -357,8 +357,10 @@ def main():
     print(f"HBT units whose temperature is set in each run: {sum(map(len, groups))}, in {len(groups)} groups in parallel")
     print(f"largest difference of a set temperature from its estimate: {trim.set_error_k:.5f} K")
     print(f"largest miss of a set temperature: {trim.thermal_miss_k:.4f} K")
-    print(f"CPU-s in the LO runs {trim.lo_cpu_s:.1f}, in the model's searches {model_cpu_s:.2f}, "
-          f"in loading and operating points {trim.session.cpu_s - trim.lo_cpu_s - model_cpu_s:.1f}")
+    lo_cpu_s = sum(trim.run_cpu_s)
+    print(f"CPU-s of each LO run: {' '.join(f'{value:.1f}' for value in trim.run_cpu_s)}")
+    print(f"CPU-s in the LO runs {lo_cpu_s:.1f}, in the model's searches {model_cpu_s:.2f}, "
+          f"in loading and operating points {trim.session.cpu_s - lo_cpu_s - model_cpu_s:.1f}")
     print(f"cpu_s = {trim.session.cpu_s:.1f}")
     print(f"offset_mv = {abs(outcome.offset):.4f}")
     print(f"spare_pct = {spare_pct(untrimmed, fitted.step):.2f}")

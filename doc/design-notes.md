@@ -333,3 +333,27 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 - **Hold margin at the outputs is thin.** The worst hold slack at the fast corner, 0.116 ns, is at
   the code outputs, whose minimum output delay is zero. The flow's one extraction serves both
   corners, so the margin could shrink with minimum RC.
+
+## Trim on the model
+
+The trim now takes the DAC step from a run of its own with the LO, fits the model's offset against
+code (v0 and one weight a bit) and binary-searches the code on the model, which is a second circuit
+of the trim's ngspice session (trim/howler_trim/model.py).
+
+- **Model search altered the receiver.** The first session with the search stopped with "no such
+  device or model name bbmod". ngspice numbers its circuits newest first, and every reset of the
+  receiver loads it again as the newest, so the number that the model had when it was sourced
+  named the receiver after the first measurement. The trim now looks both numbers up in setcirc's
+  listing before each switch and checks the title that setcirc prints back.
+- **altermod set one parameter a line.** In a small deck with the compiled model,
+  `altermod bbmod v0=1m w5=10m` changed v0 and left w5 as it was, with no message (showmod shows
+  it). Each parameter now gets its own altermod, and each search first reads the model at codes
+  32, 0 and 63 against its fit, so a lost parameter stops the session.
+- **The step's own LO run cost a sixth of a session.** Run side by side here, tt samples 1 and 2
+  took 460 and 478 CPU-s with the trim before and 545 and 552 with the model search and 2.5 ns
+  runs: one LO run more (seven in place of six), while the seven operating points for the bit
+  weights and the model's searches (under 0.1 s) add little. The runs now end at 2.25 ns, as the
+  earlier note on CI time proposed. Over 26 runs at tt (samples 1 and 2, with both trims) the
+  reading at 2.25 ns was within 0.009 mV of that at 2.5 ns. The step's run, 15 or 16 codes from
+  mid-scale, settles last: it moved by up to 0.080 mV from the 30 periods before at 2.25 ns, about
+  0.2% of the 45 mV change that it measures.
