@@ -7,7 +7,7 @@ import numpy as np
 
 from .measure import TrimError, printed_value, read_wrdata, window_mean
 from .model import ModelCircuit, bit_weights, fit, search_and_verify, step_code, toggled_codes
-from .search import MID_CODE, drift_mv, spare_pct
+from .search import MID_CODE, drift_mv, pick_code, spare_pct
 from .session import Session
 from .thermal import final_temperature, hbt_groups, thermal_tau
 
@@ -344,6 +344,7 @@ def main():
     print(f"LO-off weights scaled by {fitted.weights[5] / relative[5]:.5f} to the LO step")
     print(f"model search steps: {model.steps}")
     print(f"code = {outcome.code}")
+    print(f"code from the step alone, for comparison: {pick_code(untrimmed, fitted.step)}")
     print(f"model_mv = {outcome.predicted:.4f}")
     print(f"refits = {outcome.refits}")
     for (code, hold_vdd, hold_temp), value in trim.readings.items():

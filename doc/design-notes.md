@@ -338,7 +338,9 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
 
 The trim now takes the DAC step from a run of its own with the LO, fits the model's offset against
 code (v0 and one weight a bit) and binary-searches the code on the model, which is a second circuit
-of the trim's ngspice session (trim/howler_trim/model.py).
+of the trim's ngspice session (trim/howler_trim/model.py). After the searches each session reads
+code 32 again with the LO off and stops if the reading has moved, so a circuit switch that redrew
+the mismatch would not pass unseen.
 
 - **Model search altered the receiver.** The first session with the search stopped with "no such
   device or model name bbmod". ngspice numbers its circuits newest first, and every reset of the
@@ -349,11 +351,14 @@ of the trim's ngspice session (trim/howler_trim/model.py).
   `altermod bbmod v0=1m w5=10m` changed v0 and left w5 as it was, with no message (showmod shows
   it). Each parameter now gets its own altermod, and each search first reads the model at codes
   32, 0 and 63 against its fit, so a lost parameter stops the session.
-- **The step's own LO run cost a sixth of a session.** Run side by side here, tt samples 1 and 2
-  took 460 and 478 CPU-s with the trim before and 545 and 552 with the model search and 2.5 ns
-  runs: one LO run more (seven in place of six), while the seven operating points for the bit
-  weights and the model's searches (under 0.1 s) add little. The runs now end at 2.25 ns, as the
-  earlier note on CI time proposed. Over 26 runs at tt (samples 1 and 2, with both trims) the
-  reading at 2.25 ns was within 0.009 mV of that at 2.5 ns. The step's run, 15 or 16 codes from
-  mid-scale, settles last: it moved by up to 0.080 mV from the 30 periods before at 2.25 ns, about
-  0.2% of the 45 mV change that it measures.
+- **The step's own LO run cost a sixth of a session.** A session now holds seven LO runs in place
+  of six (six in place of five where the code is 32), and seven operating points more for the bit weights and a
+  repeat of code 32, while the model's searches take under 0.3 CPU-s. The LO runs are nearly all
+  of it (526 of 552 CPU-s in tt sample 2). Run side by side outside CI on tt sample 1, the trim
+  before took 516 CPU-s with 2.5 ns runs and the new one 605 with 2.25 ns runs. The runs now end at
+  2.25 ns, as the earlier note on CI time proposed: on tt sample 2, side by side, the new trim took
+  552 CPU-s with 2.25 ns runs against 603 with 2.5 ns runs. Over 26 runs at tt (samples 1 and 2,
+  with both trims) the reading at 2.25 ns was within 0.009 mV of that at 2.5 ns. The step's run,
+  15 or 16 codes from mid-scale, settles last: it moved by up to 0.080 mV from the 30 periods
+  before at 2.25 ns, about 0.2% of the 45 mV change that it measures. The extra run is thus only
+  partly paid for, and CI stays over its aim (open).
