@@ -351,14 +351,17 @@ the mismatch would not pass unseen.
   `altermod bbmod v0=1m w5=10m` changed v0 and left w5 as it was, with no message (showmod shows
   it). Each parameter now gets its own altermod, and each search first reads the model at codes
   32, 0 and 63 against its fit, so a lost parameter stops the session.
-- **The step's own LO run cost a sixth of a session.** A session now holds seven LO runs in place
-  of six (six in place of five where the code is 32), and seven operating points more for the bit weights and a
-  repeat of code 32, while the model's searches take under 0.3 CPU-s. The LO runs are nearly all
-  of it (526 of 552 CPU-s in tt sample 2). Run side by side outside CI on tt sample 1, the trim
-  before took 516 CPU-s with 2.5 ns runs and the new one 605 with 2.25 ns runs. The runs now end at
-  2.25 ns, as the earlier note on CI time proposed: on tt sample 2, side by side, the new trim took
-  552 CPU-s with 2.25 ns runs against 603 with 2.5 ns runs. Over 26 runs at tt (samples 1 and 2,
-  with both trims) the reading at 2.25 ns was within 0.009 mV of that at 2.5 ns. The step's run,
-  15 or 16 codes from mid-scale, settles last: it moved by up to 0.080 mV from the 30 periods
-  before at 2.25 ns, about 0.2% of the 45 mV change that it measures. The extra run is thus only
-  partly paid for, and CI stays over its aim (open).
+- **The step's own LO run cost a sixth of a session.** A session now holds seven LO runs in place of
+  six (six in place of five where the code is 32), and seven operating points more for the bit
+  weights and a repeat of code 32, while the model's searches take under 0.3 CPU-s. The LO runs are
+  nearly all of it (566 of 620 CPU-s in slow sample 1). Run side by side outside CI, the trim before
+  took 516 CPU-s (tt sample 1) and 528 (slow sample 1) with 2.5 ns runs, and the new one 605 and 620
+  with 2.25 ns runs. The runs end at 2.25 ns now, as the earlier note on CI time proposed, and on tt
+  sample 2, side by side, the new trim took 552 CPU-s with them against 603 with 2.5 ns runs. Over
+  26 runs at tt (samples 1 and 2, with both trims) the reading at 2.25 ns was within 0.009 mV of
+  that at 2.5 ns. The step's run, 15 or 16 codes from mid-scale, settles last: it moved by up to
+  0.080 mV from the 30 periods before at 2.25 ns, about 0.2% of the 45 mV change that it measures.
+  Runs ending at 2.0 ns would not do: in seven sessions of 2.5 ns runs (tt and slow, 45 runs) the
+  reading at 2.0 ns was up to 0.060 mV from that at 2.5 ns and up to 0.30 mV from the 30 periods
+  before. So the shorter runs pay for about half of the extra run, a session costs about 17% more
+  than before, and CI stays over its aim (open).
