@@ -121,8 +121,8 @@ The trim with the model search has not been through CI yet. A session now holds 
 2.25 ns (six where the code is 32) and about a dozen operating points. Run with `signoff sim`, two
 sessions at a time beside other work on this machine, its sessions took 526 to 647 CPU-s at tt, slow
 and fast. Run side by side on one sample, it took 605 and 620 CPU-s against 516 and 528 for the trim
-before (tt and slow sample 1), so the shorter runs pay for about half of the extra run (doc/design-
-notes.md).
+before (tt and slow sample 1), so the shorter runs pay for about half of the extra run
+(doc/design-notes.md).
 
 ## Layout of the repository
 
