@@ -403,3 +403,35 @@ runs, 65 s to the LO-only run and 216 s to the conversion transient.
   compiled model through the .spiceinit that signoff writes (SPICE_USERINIT_DIR), so a deck run
   outside it stops at the first MOS with "Unable to find definition of model". Run the bench
   through `signoff sim`, or point SPICE_USERINIT_DIR at build/signoff/howler_rx.sim.model/spice.
+
+## Trim on the model
+
+The trim now takes the DAC step from a run of its own with the LO, fits the model's offset against
+code (v0 and one weight a bit) and binary-searches the code on the model, which is a second circuit
+of the trim's ngspice session (trim/howler_trim/model.py). After the searches each session reads
+code 32 again with the LO off and stops if the reading has moved, so a circuit switch that redrew
+the mismatch would not pass unseen.
+
+- **Model search altered the receiver.** The first session with the search stopped with "no such
+  device or model name bbmod". ngspice numbers its circuits newest first, and every reset of the
+  receiver loads it again as the newest, so the number that the model had when it was sourced
+  named the receiver after the first measurement. The trim now looks both numbers up in setcirc's
+  listing before each switch and checks the title that setcirc prints back.
+- **altermod set one parameter a line.** In a small deck with the compiled model,
+  `altermod bbmod v0=1m w5=10m` changed v0 and left w5 as it was, with no message (showmod shows
+  it). Each parameter now gets its own altermod, and each search first reads the model at codes
+  32, 0 and 63 against its fit, so a lost parameter stops the session.
+- **The step's own LO run cost a sixth of a session.** A session now holds seven LO runs in place of
+  six (six in place of five where the code is 32), and seven operating points more for the bit
+  weights and a repeat of code 32, while the model's searches take under 0.3 CPU-s. The LO runs are
+  nearly all of it (566 of 620 CPU-s in slow sample 1). Run side by side outside CI, the trim before
+  took 516 CPU-s (tt sample 1) and 528 (slow sample 1) with 2.5 ns runs, and the new one 605 and 620
+  with 2.25 ns runs. The runs end at 2.25 ns now, as the earlier note on CI time proposed, and on tt
+  sample 2, side by side, the new trim took 552 CPU-s with them against 603 with 2.5 ns runs. Over
+  26 runs at tt (samples 1 and 2, with both trims) the reading at 2.25 ns was within 0.009 mV of
+  that at 2.5 ns. The step's run, 15 or 16 codes from mid-scale, settles last: it moved by up to
+  0.080 mV from the 30 periods before at 2.25 ns, about 0.2% of the 45 mV change that it measures.
+  Runs ending at 2.0 ns would not do: in seven sessions of 2.5 ns runs (tt and slow, 45 runs) the
+  reading at 2.0 ns was up to 0.060 mV from that at 2.5 ns and up to 0.30 mV from the 30 periods
+  before. So the shorter runs pay for about half of the extra run, a session costs about 17% more
+  than before, and CI stays over its aim (open).
