@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from howler_trim.thermal import subcircuits
+from howler_trim.thermal import NPN, devices, subcircuits
 
 from .measure import ModelError
 
@@ -60,21 +60,11 @@ def quad_units(netlist):
     wanted = {tuple(f"{CORE_PATH}.{net}" if net.startswith("quad") else net for net in nets): key
               for key, nets in QUAD.items()}
 
-    def walk(name, path, nets_of):
-        for words in library[name][1]:
-            terminals = [word.lower() for word in words[1:] if "=" not in word]
-            if not terminals:
-                continue
-            instance = f"{path}.{words[0].lower()}"
-            nets = [nets_of.get(net, f"{path}.{net}") for net in terminals[:-1]]
-            if terminals[-1] == "npn13g2":
-                key = wanted.get(tuple(nets[:3]))
-                if key:
-                    found[key].append(f"q.{instance}.qnpn13g2")
-            elif terminals[-1] in library:
-                walk(terminals[-1], instance, dict(zip(library[terminals[-1]][0], nets)))
+    for instance, _, nets, model in devices(library, CORE, CORE_PATH):
+        key = wanted.get(tuple(nets[:3])) if model == NPN else None
+        if key:
+            found[key].append(f"q.{instance}.qnpn13g2")
 
-    walk(CORE, CORE_PATH, {port: port for port in library[CORE][0]})
     counts = {len(units) for units in found.values()}
     if 0 in counts or len(counts) != 1:
         raise ModelError(f"quad units found: {({key: len(units) for key, units in found.items()})}")

@@ -54,6 +54,25 @@ def subcircuits(text):
     return found
 
 
+def devices(library, top, prefix):
+    """Every leaf instance under subcircuit top, as (instance path, its words, its nets as seen from
+    the top, model or subcircuit name), walked through the subcircuits of library. An npn13G2 is a
+    leaf even where the netlist defines it."""
+    def walk(name, path, nets_of):
+        for words in library[name][1]:
+            terminals = [word.lower() for word in words[1:] if "=" not in word]
+            if not terminals:
+                continue
+            instance = f"{path}.{words[0].lower()}"
+            nets = [nets_of.get(net, f"{path}.{net}") for net in terminals[:-1]]
+            if terminals[-1] in library and terminals[-1] != NPN:
+                yield from walk(terminals[-1], instance, dict(zip(library[terminals[-1]][0], nets)))
+            else:
+                yield instance, words, nets, terminals[-1]
+
+    yield from walk(top, prefix, {port: port for port in library[top][0]})
+
+
 def hbt_groups(text, top, prefix):
     """Thermal nodes of the npn13G2 instances under subcircuit top (instance path prefix), in
     groups of units in parallel: the same collector, base and emitter nets and the same parameters.
@@ -62,22 +81,11 @@ def hbt_groups(text, top, prefix):
     if top.lower() not in library:
         raise TrimError(f"no subcircuit {top} in the netlist")
     groups = {}
-
-    def walk(name, path, nets_of):
-        for words in library[name][1]:
-            terminals = [word.lower() for word in words[1:] if "=" not in word]
-            if not terminals:
-                continue
-            instance = f"{path}.{words[0].lower()}"
-            nets = [nets_of.get(net, f"{path}.{net}") for net in terminals[:-1]]
-            if terminals[-1] == NPN:
-                if len(set(nets)) > 1:
-                    parameters = tuple(sorted(word.lower() for word in words[1:] if "=" in word))
-                    groups.setdefault((tuple(nets[:3]), parameters), []).append(f"{instance}.t")
-            elif terminals[-1] in library:
-                walk(terminals[-1], instance, dict(zip(library[terminals[-1]][0], nets)))
-
-    walk(top.lower(), prefix, {port: port for port in library[top.lower()][0]})
+    for instance, words, nets, model in devices(library, top.lower(), prefix):
+        # dummies, with every terminal on one net, are left out
+        if model == NPN and len(set(nets)) > 1:
+            parameters = tuple(sorted(word.lower() for word in words[1:] if "=" in word))
+            groups.setdefault((tuple(nets[:3]), parameters), []).append(f"{instance}.t")
     if not groups:
         raise TrimError(f"no npn13G2 under {top}")
     return list(groups.values())
