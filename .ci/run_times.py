@@ -15,7 +15,11 @@ def run_times(top):
     """
     times = defaultdict(list)
     commands = sorted(Path(top).glob("*/**/run.log.cmd")) + sorted(Path(top).glob("*/**/command.log.cmd"))
+    folders = {command.parent for command in commands}
     for command in commands:
+        # a fault's own log spans the runs beneath it, which are counted on their own
+        if any(command.parent in folder.parents for folder in folders):
+            continue
         log = command.with_suffix("")
         if not log.exists():
             raise RuntimeError(f"{command.parent}: a run with no log")

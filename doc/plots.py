@@ -132,7 +132,7 @@ def offset_against_code():
     offset = [parameters["v0"] + sum(w * (((code >> bit) & 1) - middle[bit]) for bit, w in enumerate(parameters["w"]))
               for code in codes]
     scale = 10e3 / (10e3 + parameters["rout"])
-    figure, axis = new_plot("Output offset against trim code, model with its weights from the transistors (tt, 27 C)",
+    figure, axis = new_plot("Offset against code, model with bit weights from the transistors (tt, 27 C)",
                             "trim code", "offset at the IF pins (mV)")
     axis.plot(codes, np.array(offset) * scale * 1e3, marker=".", linewidth=0.8)
     axis.axhline(0, linewidth=0.6, color="grey")

@@ -49,3 +49,19 @@ def test_log_older_than_command_fails(tmp_path):
 
 def test_no_runs_is_an_error(tmp_path):
     assert run_times.main(["run_times", str(tmp_path)]) == 1
+
+
+def test_fault_run_is_not_counted_twice(tmp_path):
+    make_run(tmp_path, "howler_rx", "if_path", "tt_temp_27", 30)
+    # the fault's own log spans its inner run
+    outer = tmp_path / "howler_rx" / "faults" / "narrow"
+    inner = outer / "run" / "spec" / "if_path" / "tt_temp_27"
+    inner.mkdir(parents=True)
+    for folder, seconds in [(outer, 200), (inner, 40)]:
+        (folder / "run.log.cmd").write_text("run\n")
+        os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
+        (folder / "run.log").write_text("done\n")
+        os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    times = run_times.run_times(tmp_path)
+    assert times[("howler_rx", "faults/narrow/run/spec/if_path")] == [40]
+    assert ("howler_rx", "faults") not in times

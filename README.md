@@ -23,9 +23,10 @@ the output offset once on the production tester.
 The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS.
 Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
 as schematics. The figures below are the worst over the corners, temperatures and samples that each
-row runs, from the run of `.ci/run` on a clean clone at commit a3b9af7, which ran `signoff run` on
-both configurations. Stretch rows gate nothing. Open rows, and the parts not built yet, are in
-signoff/pending.
+row runs, from the run of `.ci/run` on a clean clone at commit df0e1a4, which ran `signoff run` on
+both configurations: both ended in SIGNOFF PASS. Stretch rows gate nothing. signoff/pending lists
+no open row, cell or fault. The Doppler SNR is the worst of the three records of `make doppler` on
+the model, which no row judges.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -35,37 +36,39 @@ signoff/pending.
 | LNA S11, 59 to 63 GHz | at most -10 dB | -14.7 dB | fast, -40 C | schematic |
 | LNA and balun stability mu, 1 to 150 GHz, with the real tails | at least 1 | 1.027 | fast, -40 C | schematic |
 | LNA noise figure at 61 GHz | at most 8 dB | 7.10 dB | slow, 125 C | schematic |
+| Phase margin of the beta-helper loops, .ac | at least 45 deg | 64.6 deg | fast, 125 C | extracted core |
 | IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.47 mV | slow, sample 1 | extracted core |
-| Trim range beyond the untrimmed offset | at least 25% | 416% | slow, sample 6 | extracted core |
-| Offset drift with the code held | at most 15 mV | 6.11 mV | slow, sample 2 | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.58 mV | slow, sample 3 | extracted core |
+| Trim range beyond the untrimmed offset | at least 25% | 262% | slow, sample 8 | extracted core |
+| Offset drift with the code held | at most 15 mV | 6.60 mV | slow, sample 4 | extracted core |
 | Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
 | Vce at 2.625 V, enabled | at most 1.6 V | 1.514 V | slow, -40 C | extracted core |
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
-| Vce through both enable edges, 2.625 V | at most 1.6 V | 1.528 V | slow, 125 C | extracted core |
+| Vce through both enable edges, 2.625 V | at most 1.6 V | 1.526 V | slow, 125 C | extracted core |
 | Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.05 us | fast | extracted core |
-| Phase margin of the beta-helper loops, .ac (signoff sim, not yet in a CI run) | at least 45 deg | 64.6 deg | fast, 125 C | extracted core |
+| Model conversion gain against the transistors, each corner at its own temperature | at most 1 dB | 0.16 dB | slow, -40 C | model and extracted core |
 | Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |
 | Control logic flow: route violations, setup and hold slack | 0, at least 0, at least 0 | 0, 8.66 ns, 0.116 ns | slow and fast, 5% derate | |
 | Core DRC errors, LVS | 0, match | 0, match (276 x 465 um) | | drawn core |
-| Model against transistors | at most 1 dB | not built (open) | | |
 | DSB noise figure, cascade estimate (stretch) | at most 12 dB | 6.72 dB | tt | extracted core |
-| Input P1dB (stretch) | at least -35 dBm | -17.2 dBm | tt, 27 C | extracted core |
+| Input P1dB (stretch) | at least -35 dBm | -17.1 dBm | tt, 27 C | extracted core |
+| Doppler SNR, 100 Hz at -90 dBm, 1 Hz to 1 kHz (make doppler, no row) | | 34.0 dB | fast, 125 C | model |
 
 The disabled channel draws 3.25 to 4.07 mA from vcc, and its IF pins sit at 1.81 to 2.02 V, about
-200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim reads each offset in
-the last 30 LO periods of a short run with the LO, in which every HBT's self-heating is estimated
-from the 30 periods before 1 ns and set there (trim/howler_trim/thermal.py). In that CI run the
-runs ended at 2.5 ns, the DAC step came from two operating points with the LO off, and over the 24
-sessions the reading moved by 0.007 to 0.050 mV from the 30 periods before (settle_mv). Since then
-the trim takes the DAC step from a run of its own with the LO, 16 codes down or 15 up, and
-binary-searches the code on the baseband model, which it loads as a second circuit of the same
-ngspice session (trim/howler_trim/model.py), and its runs end at 2.25 ns. The trim rows in the
-table are still those of the CI run. Crossed corners (slow with the high
-supply, fast with the low supply, passives against transistors) were run once outside CI, and
-nothing failed there: doc/crossed-corners.md has the figures and the commands.
+200 uA into each 10 kohm load (enable_edges bench, 2.625 V, CI). The trim measures the offset at
+code 32 and at code 16 or 47 with the LO running, takes each bit's weight from operating points with
+the LO off, fits the offset part of the baseband model and binary-searches the code on it, loaded as
+a second circuit of the same ngspice session (trim/howler_trim/model.py), and verifies that code on
+transistors. Each offset is read in the last 30 LO periods of a 2.25 ns run, in which every HBT's
+self-heating is estimated from the 30 periods before 1 ns and set there
+(trim/howler_trim/thermal.py). In the CI run the verified offset came within 0.09 mV of the model's
+prediction in every one of the 24 sessions, so none needed its one refit, and the reading moved by
+0.015 to 0.092 mV from the 30 periods before (settle_mv). Crossed corners (slow with the high
+supply, fast with the low supply, passives against transistors) were run once outside CI, on the
+circuit with the compensated bias loops, and nothing failed there: doc/crossed-corners.md has the
+figures and the commands.
 
 ## Set-up
 
@@ -76,55 +79,58 @@ Two commands, from a clone of this repository on a machine with the tools listed
 | `make run` | the main job: the whole receiver at typical, printing its conversion gain and power |
 | `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
 
-The project needs ngspice (with the XSPICE d_cosim model and Icarus' ivlng library), Icarus Verilog,
-KLayout with its Python module in `$PYTHON_EXE` (default /opt/eda/bin/python3), Magic and netgen,
-Python 3 with NumPy and pytest (`make test` installs the last two with pip where they are missing),
-the IHP SG13G2 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, and `signoff`, the
-project's sign-off command. `make test` builds the core's GDS from its script before the sign-off.
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed is on the list of open items, signoff/pending, which CI prints. CI (.ci/run) installs
-what it uses and then runs `make test`; signoff/howler_core.toml ends in `SIGNOFF PASS` and
-signoff/howler_rx.toml in `SIGNOFF OPEN`.
+`make all` builds everything that a bench needs from source (the co-simulated logic, the core's
+GDS from its script and the baseband model from its Verilog-A), so that any bench can be run after
+it with `signoff sim signoff/howler_rx.toml BENCH --corner tt`. `make plots` runs the datasheet's
+curves (the gain over the band at tt and at the slow corner with 125 C, recorded in doc/results)
+and `make doppler` the one-second Doppler record on the model. Neither runs in CI.
+
+The project needs ngspice (with the XSPICE d_cosim and filesource models and Icarus' ivlng
+library), Icarus Verilog, OpenVAF, KLayout with its Python module in `$PYTHON_EXE` (default
+/opt/eda/bin/python3), Magic and netgen, Python 3 with NumPy and pytest (`make test` installs the
+last two with pip where they are missing; `make plots` and `make doppler` add matplotlib), the IHP
+SG13G2 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, and `signoff`, the project's
+sign-off command. `make test` builds the core's GDS and the model before the sign-off. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the list of open items, signoff/pending, which CI prints. CI (.ci/run) installs what it uses,
+runs `make test`, and prints its wall time, the CPU time of everything that it ran and the time of
+each sign-off run by bench (.ci/run_times.py).
 
 ## Run time
 
-CPU time of one run of each bench (one ngspice thread a run), and how many runs one CI run makes,
-from the clean-clone run of `.ci/run` at a3b9af7 with 8 runs side by side: for the trim its own
-figure (cpu_s, the ngspice process's CPU time), for the others the time from a run's command file to
-its log in build/signoff/ (a single-threaded run's wall time). This machine is slower than the one
-that gave 1657 s of make test at 73b7fb1 (the conversion bench took 101 s a run there), and its
-speed varies from run to run: .ci/run took 2392 s at b44313e, with the same trim and a compression
-sweep of five points, and 2902 s at a3b9af7, where the conversion bench took 173 to 214 s a run
-against 152 to 200 s and the compression sweep 754 s for four points against 634 s for five. So the
-45 minutes aimed at were met in the first run and missed in the second, and 12 of the 24 trim
-sessions of the second took over 8 CPU-minutes (362 to 520 s, against 318 to 413 s in the first).
-Most of a CI run is in the 24 trim sessions.
+.ci/run took 3603 s of wall time on 8 cores at df0e1a4, and make test used 416 CPU-minutes of user
+time. That is twice the 30 minutes that CI aims at, and well inside its 120. The table gives each
+bench's time a run as .ci/run_times.py read it in that run, from a run's command file to its log
+(one ngspice thread a run, eight side by side), and how many runs a CI run makes. The trim takes
+more than half of it. Its sessions print their own CPU time too (cpu_s, 538 to 667 s), and of that
+the seven LO runs of 2.25 ns take nearly all, the model's searches under 0.3 s. signoff starts the
+runs in the order of the locked rows, so the compression sweep, a stretch row near the end of that
+list, began 38 minutes into the receiver's runs and ran alone for its last 4 minutes, before the
+faults started. The model bench added 18 CPU-minutes, the fault aimed at its figures 7 and the bias
+loops 7. The trim took 242 CPU-minutes against 194 in the clean-clone run at ef96938, with a run
+more a session for the DAC step, partly paid back by runs that end at 2.25 ns instead of 2.5 ns
+(doc/design-notes.md). The sum of the runs below, 420 CPU-minutes, agrees with make test's user
+time.
 
-| Bench | CPU a run | Runs in CI | What a run covers |
-|---|---|---|---|
-| conversion | 173 to 214 s | 9 | one corner and temperature, 5 ns at 0.5 ps |
-| system | 986 s | 1 | 5.6 us of the macro with howler_ctrl co-simulated |
-| headroom | 88 to 114 s | 15 | one supply, temperature and enable state |
-| startup | 36 to 40 s | 3 | 8 us with one enable edge |
-| enable_edges | 60 to 69 s | 6 | 8 us with two enable edges |
-| lna_sp | 27 to 50 s | 18 | 9 runs more for the LNA fault |
-| lna_noise | 6 to 14 s | 9 | |
-| if_path | 26 to 52 s | 9 | |
-| bias_loop | 30 to 41 s | 9 | one operating point and ten .ac sweeps, each of which solves it again (signoff sim, not yet in a CI run) |
-| trim | 362 to 520 s | 24 | one session: five or six 2.5 ns LO runs at 1 ps and up to six operating points |
-| p1db | 754 s | 1 | four input powers |
-| rx_noise | 334 s | 1 | |
-| logic | under 1 s | 2 | one more for the enable fault |
-| flow | 127 s | 1 | with two cores |
-| core_noise | 31 to 51 s | 9 | howler_core configuration |
-| core DRC, LVS, extraction | 22 s | 2 | one more for the layout fault |
-
-The trim with the model search has not been through CI yet. A session now holds seven LO runs of
-2.25 ns (six where the code is 32) and about a dozen operating points. Run with `signoff sim`, two
-sessions at a time beside other work on this machine, its sessions took 526 to 647 CPU-s at tt, slow
-and fast. Run side by side on one sample, it took 605 and 620 CPU-s against 516 and 528 for the trim
-before (tt and slow sample 1), so the shorter runs pay for about half of the extra run
-(doc/design-notes.md).
+| Bench | CPU a run | Runs in CI | CPU in CI | What a run covers |
+|---|---|---|---|---|
+| trim | 542 to 676 s | 24 | 242 min | one session: seven 2.25 ns LO runs at 1 ps (six at code 32), about 15 operating points and the searches on the model |
+| conversion | 238 to 297 s | 9 | 39 min | one corner and temperature, 5 ns at 0.5 ps |
+| headroom | 89 to 119 s | 15 | 26 min | one supply, temperature and enable state |
+| system | 1140 s | 1 | 19 min | 5.6 us of the macro with howler_ctrl co-simulated |
+| model | 350 to 393 s | 3 | 18 min | block runs, a 2 ns LO-only run, the conversion transient and the model |
+| p1db | 724 s | 1 | 12 min | four input powers |
+| core_noise | 50 to 96 s | 9 | 11 min | howler_core configuration |
+| lna_sp | 34 to 73 s | 9, and 9 for the LNA fault | 13 min | |
+| if_path | 36 to 65 s | 9, and 9 for the IF reference fault | 14 min | |
+| bias_loop | 35 to 53 s | 9 | 7 min | one operating point and ten .ac sweeps |
+| enable_edges | 59 to 83 s | 6 | 7 min | 8 us with two enable edges |
+| rx_noise | 375 s | 1 | 6 min | |
+| flow | 136 s | 1 | 2 min | with two cores |
+| lna_noise | 10 to 18 s | 9 | 2 min | |
+| startup | 36 to 40 s | 3 | 2 min | 8 us with one enable edge |
+| logic | under 1 s | 2 | | one more for the enable fault |
+| core layout fault, rebuilt and checked | 6 s | 1 | | howler_core configuration |
 
 ## Layout of the repository
 
@@ -132,12 +138,13 @@ before (tt and slow sample 1), so the shorter runs pay for about half of the ext
 |---|---|
 | spice/ | one subcircuit a file; howler_rx.sp is the top level, howler_controls.sp its 1.2 V to 2.5 V control path |
 | layout/ | the core's layout script and the script that draws doc/core_layout.png |
-| benches/ | plain ngspice benches, their post-processing scripts, pins.sp (the supplies and control pins they share), and crossed_corners.toml, the crossed corners run outside CI |
+| model/ | the baseband model in Verilog-A and the Doppler record on it |
+| benches/ | plain ngspice benches and their post-processing scripts, the command benches of the model (howler_model) and of the bias loops, pins.sp (the supplies and control pins they share), and crossed_corners.toml, the crossed corners run outside CI |
 | rtl/, tb/ | howler_ctrl and its self-checking testbench; the co-simulation wrapper with its clock |
 | flow/ | the OpenROAD flow of howler_ctrl and the reader of its reports |
-| trim/ | the production trim package (howler_trim) |
+| trim/ | the production trim package (howler_trim), with its search on the model |
 | signoff/ | the two configurations, the copies of the locked limits, the open items |
-| doc/ | datasheet, design review table, design notes, crossed corners, plots |
+| doc/ | datasheet, design review table, design notes, crossed corners, plots and the recorded curves (doc/results) |
 | tests/ | unit tests of the project's measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 The datasheet is doc/datasheet.md. doc/design_review.rst holds the review of the plan and of the

@@ -435,3 +435,25 @@ the mismatch would not pass unseen.
   reading at 2.0 ns was up to 0.060 mV from that at 2.5 ns and up to 0.30 mV from the 30 periods
   before. So the shorter runs pay for about half of the extra run, a session costs about 17% more
   than before, and CI stays over its aim (open).
+
+## Doppler record, curves and CI times
+
+- **The Doppler SNR first failed its own test.** The resampling grid started one second before the
+  record's last point, so a record of exactly one second at 20 kHz, whose points span one sample
+  less, was refused as too short. The grid now ends at the last point and starts one second before
+  it, less one sample.
+- **The IF noise spectrum was not where .noise leaves it.** A .noise sweep ends with its integrated
+  noise as the current plot, so `wrdata` found no onoise_spectrum. if_path now steps back with
+  `setplot previous` before writing the spectrum.
+- **The first run-time report missed the command benches.** Decks leave run.log.cmd and run.log,
+  but command benches (trim, model, bias_loop, logic, flow) leave command.log.cmd and
+  command.log, so the trim, most of a CI run's CPU, was not counted. .ci/run_times.py reads both.
+- **Listing the long benches first did not start them first.** The configuration was reordered so
+  that the system bench and the compression sweep came first, to keep the sweep from running alone
+  at the end. In the next CI run signoff started the conversion runs first, then the system bench
+  and the LNA benches, in the order of the locked rows that use them, so the order of the benches
+  in the configuration changes nothing.
+- **The LO hold of if_path and core_noise is a floating DC source across the quad bases.** The
+  model bench and lna_noise hold the quad bases through resistors to the rails instead. The floating
+  source keeps the bases' common mode where the LO buffer puts it, which the resistor hold does not,
+  so it was kept. The two holds' figures have not been compared.
