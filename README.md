@@ -25,8 +25,8 @@ Every row whose block is the core simulates its extraction (capacitance only) wi
 as schematics. The figures below are the worst over the corners, temperatures and samples that each
 row runs, from the run of `.ci/run` on a clean clone at commit df0e1a4, which ran `signoff run` on
 both configurations: both ended in SIGNOFF PASS. Stretch rows gate nothing. signoff/pending lists
-no open row, cell or fault. The Doppler SNR is the worst of the three records of `make doppler` on
-the model, which no row judges.
+no open row, cell or fault. The Doppler SNR is the worst of the three records that `make doppler`
+made on the model at commit 75c4f5e, which no row judges.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ the LO off, fits the offset part of the baseband model and binary-searches the c
 a second circuit of the same ngspice session (trim/howler_trim/model.py), and verifies that code on
 transistors. Each offset is read in the last 30 LO periods of a 2.25 ns run, in which every HBT's
 self-heating is estimated from the 30 periods before 1 ns and set there
-(trim/howler_trim/thermal.py). In the CI run the verified offset came within 0.09 mV of the model's
+(trim/howler_trim/thermal.py). In the CI run the verified offset came within 0.095 mV of the model's
 prediction in every one of the 24 sessions, so none needed its one refit, and the reading moved by
 0.015 to 0.092 mV from the 30 periods before (settle_mv). Crossed corners (slow with the high
 supply, fast with the low supply, passives against transistors) were run once outside CI, on the

@@ -32,9 +32,10 @@ the LO running. Where the verified offset misses the model's prediction by more 
 v0 is refitted and the search and verification run once more, and the better code is kept. Because
 each bit has its own weight, a major carry that is short of a unit is searched correctly. In the 24
 sessions of the CI run, the LO-off weights were scaled by 0.9988 to 1.0022 to meet the step with the
-LO, and the verified offset came within 0.095 mV of the model's prediction, so no refit was needed. Most of the offset comes from Vbe mismatch and grows with
-absolute temperature, and so does the DAC current, so the code found at 27 C keeps the offset within
-a few mV from -40 to 125 C (the offset drift row below).
+LO, and the verified offset came within 0.095 mV of the model's prediction, so no refit was needed.
+Most of the offset comes from Vbe mismatch and grows with absolute temperature, and so does the DAC
+current, so the code found at 27 C keeps the offset within a few mV from -40 to 125 C (the offset
+drift row below).
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -228,17 +229,16 @@ budget above).
 ![Compression at tt](compression.png)
 
 The gain over the band comes from the conversion bench run by the commands of `make plots` (through
-`signoff sim` with rf_hz swept and the LO 500 MHz below, the core extracted) at commit f3c933b, before
-the beta-helper loops were compensated, and is recorded in doc/results/conversion_tt.csv and
+`signoff sim` with rf_hz swept and the LO 500 MHz below, the core extracted) at commit f3c933b,
+before the beta-helper loops were compensated, and is recorded in doc/results/conversion_tt.csv and
 doc/results/conversion_slow_125.csv: 25.34 to 25.44 dB at tt and 21.02 to 21.61 dB at the slow
-corner with 125 C, lowest at 63 GHz. At 61 GHz it reads 25.41 and 21.34 dB, as the CI run does
-on the compensated circuit. The other curves are from the CI
-run named above at tt and 27 C, drawn by `python3 doc/plots.py build/signoff/howler_rx`. The IF
-noise is a .noise estimate at code 32 with the LO held at its peak (if_path), recorded in
-doc/results/if_noise_tt.csv: its white floor is 16.8 nV/rtHz at the IF pins and its 1/f corner,
-where the density is sqrt(2) times the floor, is at 2.5 kHz. The offset against code is the
-model's, with V0 and the bit weights that the model bench took from the transistors at tt (no
-mismatch).
+corner with 125 C, lowest at 63 GHz. At 61 GHz it reads 25.41 and 21.34 dB, as the CI run does on
+the compensated circuit. The other curves are from the CI run named above at tt and 27 C, drawn by
+`python3 doc/plots.py build/signoff/howler_rx`. The IF noise is a .noise estimate at code 32 with
+the LO held at its peak (if_path), recorded in doc/results/if_noise_tt.csv: its white floor is 16.8
+nV/rtHz at the IF pins and its 1/f corner, where the density is sqrt(2) times the floor, is at 2.5
+kHz. The offset against code is the model's, with V0 and the bit weights that the model bench took
+from the transistors at tt (no mismatch).
 
 ## Core layout
 
