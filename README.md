@@ -110,9 +110,10 @@ faults started. The model bench added 18 CPU-minutes, the fault aimed at its fig
 loops 7. The trim took 242 CPU-minutes against 194 in the clean-clone run at ef96938, with a run
 more a session for the DAC step, partly paid back by runs that end at 2.25 ns instead of 2.5 ns
 (doc/design-notes.md). The sum of the runs below, 420 CPU-minutes, agrees with make test's user
-time. A second clean-clone run at 1a37633, whose changes from df0e1a4 were the run-time reader and
-the docs, gave every figure of both configurations to the last digit, both SIGNOFF PASS, in 3282 s
-and 379 CPU-minutes: the same work took 9% less time on this shared machine.
+time. A second clean-clone run at 1a37633, whose changes from df0e1a4 were the run-time reader, a
+comment in the configuration and the docs, gave every figure of both configurations to the last
+digit, both SIGNOFF PASS, in 3282 s and 379 CPU-minutes: the same work took 9% less time on this
+shared machine.
 
 | Bench | CPU a run | Runs in CI | CPU in CI | What a run covers |
 |---|---|---|---|---|
