@@ -453,6 +453,11 @@ the mismatch would not pass unseen.
   at the end. In the next CI run signoff started the conversion runs first, then the system bench
   and the LNA benches, in the order of the locked rows that use them, so the order of the benches
   in the configuration changes nothing.
+- **The IF reference fault stopped applying.** The planted fault's patch was made against the bias
+  block before its helper loops were compensated. The 1.5 pF on ibif, placed right after the
+  mirror device that the patch narrows, changed the patch's context, and patch refused it. The
+  patch was made again against the compensated block and rerun through if_path at tt and at the
+  fast corner, where it still fails if_bandwidth (0.78 to 0.97 GHz at tt, 0.84 GHz at fast, 125 C).
 - **The LO hold of if_path and core_noise is a floating DC source across the quad bases.** The
   model bench and lna_noise hold the quad bases through resistors to the rails instead. The floating
   source keeps the bases' common mode where the LO buffer puts it, which the resistor hold does not,
