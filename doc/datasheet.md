@@ -18,10 +18,12 @@ the run that made them: CI is the run of `.ci/run` on a clean clone at commit df
 ## Operation
 
 The channel is off after reset, with the trim code at 32. The control logic (howler_ctrl, 1.2 V,
-50 MHz clock) takes the code on the rising edge of en, turns the bias on and raises ready 256 clock
-cycles (5.1 us) later, well after the bias has settled. A code written while en is high is ignored.
-ready falls as soon as en falls, and any low level on en, however short, restarts the sequence with
-the code present at the rising edge.
+50 MHz clock) takes the code two to three clock cycles after en rises, once en has passed its
+synchroniser, so trim must not change from the rising edge of en until three clock cycles later. It
+then turns the bias on and raises ready 256 clock cycles (5.1 us) later, well after the bias has
+settled. A code written while en is high is ignored. ready falls as soon as en falls, and any low
+level on en, however short, restarts the sequence with the code present three clock cycles after
+the rising edge.
 
 The tester trims the channel once, at 27 C and 2.5 V. It measures the output offset at code 32 with
 the LO running and RF terminated, and again at code 16 or 47, whichever side cancels that offset,
@@ -45,8 +47,8 @@ drift row below).
 | rfin | input | 59 to 63 GHz, 50 ohm | RF, DC-blocked on chip |
 | lop, lon | input | 0 dBm from 100 ohm differential | LO at 60.5 GHz, AC-coupled and terminated on chip |
 | iref | input | 100 uA into the pin | bias reference |
-| en | input | 1.2 V CMOS, asynchronous | channel enable; the code is taken on its rising edge |
-| trim[5:0] | input | 1.2 V CMOS | offset trim code, 32 is mid-scale |
+| en | input | 1.2 V CMOS, asynchronous | channel enable; the code is taken two to three clock cycles after its rising edge |
+| trim[5:0] | input | 1.2 V CMOS | offset trim code, 32 is mid-scale, steady from the rising edge of en until three clock cycles later |
 | clk, rst_n | input | 1.2 V CMOS, 50 MHz | control clock and asynchronous reset (active low) |
 | ready | output | 1.2 V CMOS | high once the channel has settled after en |
 | ifp, ifn | output | DC-coupled, about vcc - 1.3 V | IF from DC to 1 GHz into 2 pF and 10 kohm per side |
