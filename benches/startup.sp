@@ -1,20 +1,24 @@
-* howler-rx bias start-up: enable step from the disabled trickle, LO off
+* howler-rx bias start-up: enable step from the disabled trickle, or power-up with the channel disabled, LO off
 * Every branch between bias and its block runs through a 0 V source so that its current can be read.
 
 .include ../spice/howler_controls.sp
 
-.param t_enable=3u vddd=1.2
+* supply_ramp above zero selects the power-up case: vcc, vddd and the reference rise from zero
+* over that time, vddd delayed by vddd_delay, and en stays low.
+.param t_enable=3u vddd=1.2 supply_ramp=0 vddd_delay=0
+.param steady={supply_ramp > 0 ? 0 : 1} ramp_time={max(supply_ramp, 1n)}
 
-vcc vcc 0 {vdd}
-vddd vddd 0 {vddd}
-iref vcc iref 100u
+* supplies and the 100 uA reference, which rises with vcc
+vcc vcc 0 pwl(0 {vdd*steady} {ramp_time} {vdd})
+vddd vddd 0 pwl(0 {vddd*steady} {ramp_time} {vddd}) td={vddd_delay}
+iref vcc iref pwl(0 {100u*steady} {ramp_time} 100u)
 riref vcc iref 1meg
 cref iref 0 1p
 
 * enable, a 1.2 V edge through the kit buffer and a level shifter, and code 0 on the same path
 * At code 0 the trim DAC puts all of its 64 units on one side, so the IF output shows when
 * the DAC's gate line has settled. At code 32 its differential current is zero.
-venable enable_src 0 pulse(0 {vddd} {t_enable} 100p 100p 1 2)
+venable enable_src 0 pulse(0 {vddd*steady} {t_enable} 100p 100p 1 2)
 renable enable_src bias_en 100
 rcode5 code5 0 100
 rcode4 code4 0 100
@@ -62,12 +66,28 @@ cln ifn 0 2p
 * tolerance is tight and every node and junction has a path of 1e12 ohm and 1e-10 S.
 .options reltol=1e-4 rshunt=1e12 gmin=1e-10
 .options method=gear
-.tran 2n 8u 0 5n
 
 .control
 set num_threads=1
-save i(vib1) i(vib2) i(viblo) i(vibif) i(vibdac) i(viterm) i(vcta) i(vctb) v(cta) v(ctb) v(ifp) v(ifn) v(enable_src) v(en)
-run
+set filetype=ascii
+
+* Power-up, when vcc starts at 0 V. Every node is written for 1 ms from the moment vcc is up,
+* for benches/headroom.py, which covers a vddd that arrives up to a few tenths of a ms later.
+* The run starts from zero on every node and skips the operating point.
+let vcc_pwl = @vcc[pwl]
+if vcc_pwl[1] = 0
+  let t_up = vcc_pwl[2]
+  let t_stop = t_up + 1m
+  tran 1u $&t_stop $&t_up uic
+  listing e
+  write startup.raw
+  quit
+end
+
+* enable step, every node for benches/headroom.py, whose figures no row holds here
+tran 2n 8u 0 5n
+listing e
+write startup.raw
 
 * A failed measure keeps its old value, so each starts from 1e30 and is checked.
 let failed = 0

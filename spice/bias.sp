@@ -115,7 +115,7 @@ xtb4 ctb vbt vss vss npn13G2 Nx=10
 
 * helper rail
 * Every beta helper's collector sits on two diode drops, which stay between the helper's own
-* base and 1.6 V above its emitter at any current, so no helper needs a switch and each keeps
+* base and 1.6 V above its emitter from the trickle up, so no helper needs a switch and each keeps
 * its line driven through both enable edges. About 0.9 mA at 2.5 V through 1 kohm, of which the
 * helpers take a few hundred uA.
 xrhr vcc hrail vss rppd w=4u l=14.8u

@@ -68,7 +68,7 @@ Xrb2 nc2 b2 vss rppd w=0.5u l=2.8u
 * cascode bases at 0.775 of vcc
 * The devices under the cascodes stay under 1.6 V while their Vbe stays large, and the cascodes
 * do while it is small, so this level is fixed to the supply rather than to the bias current and
-* holds both at any current: near 2.0 V at 2.625 V with the stages at full current or at their
+* holds both from the trickle up: near 2.0 V at 2.625 V with the stages at full current or at their
 * trickle. The divider's 1.5 kohm drops 25 mV (-40 C) to 70 mV (125 C) of cascode base current.
 Xrcas vcc icas vss rppd w=1u l=7.2u        ; 1.9 kohm
 Xrcasb icas vss vss rppd w=1u l=25.1u      ; 6.55 kohm

@@ -41,7 +41,7 @@ xccn fn lobn cap_cmim w=12u l=12u
 * The quad bases sit at 0.77 of the load's common node, so the quad's collector-base voltage
 * follows its collector as the current changes. At full current this gives about 1.4 V at
 * 2.375 V, as a fixed replica would. With the current gone the bases rise to 2 V at 2.625 V, the
-* emitters follow, and neither the quad nor the tails see more than about 1.55 V at any current.
+* emitters follow, and neither the quad nor the tails see more than about 1.55 V from the trickle up.
 * About 0.9 mA through 2.3 kohm keeps the quad base current's drop near 20 mV.
 xrqa qmid vq vss rppd w=4u l=7.9u
 xrqb vq vss vss rppd w=4u l=27u

@@ -41,7 +41,7 @@ drift row below).
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| vcc | supply | 2.375 to 2.625 V | analog supply |
+| vcc | supply | 2.375 to 2.625 V | analog supply; it must take at least 1 ms to rise from 0 V, and vddd may rise with it or up to 0.2 ms after it |
 | vddd | supply | 1.08 to 1.32 V | control logic, buffers and level-shifter inputs |
 | vss | ground | 0 V | |
 | rfin | input | 59 to 63 GHz, 50 ohm | RF, DC-blocked on chip |
@@ -53,19 +53,29 @@ drift row below).
 | ready | output | 1.2 V CMOS | high once the channel has settled after en |
 | ifp, ifn | output | DC-coupled, about vcc - 1.3 V | IF from DC to 1 GHz into 2 pF and 10 kohm per side |
 
-While en is low every bias branch runs at a trickle of about 0.1%, so no HBT sits at zero
-current. Nothing but the reference's steering acts on en. Each HBT stack keeps itself under 1.6 V
-Vce at any current instead, so it stays there while disabled and through both enable edges,
-however fast the bias currents come and go. The quad bases sit at 0.77 of the quad load's centre,
-so the quad's base follows its collector, and the tails under it follow too. The LNA cascode
-bases sit at a fixed 0.775 of vcc, which suits the cascodes at full current and the devices under
-them at their trickle. The LO follower sinks are hv nMOS. hv nMOS cascodes with their gates at 0.78
-of vcc sit over the IF sinks and the LNA's 500 uA mirror devices. Every beta helper's collector is
-on a rail of two diode drops, and a diode in series with each reference's collector takes back the
-helper's Vbe. Disabled at 2.625 V the channel draws 3.25 to 4.07 mA from vcc, most of it in the
+While en is low every bias branch runs at a trickle of about 0.1%, so no HBT sits at zero current.
+Nothing but the reference's steering acts on en. Each HBT stack keeps itself under 1.6 V Vce at any
+current from the disabled trickle up instead, so it stays there while disabled and through both
+enable edges, however fast the bias currents come and go. The quad bases sit at 0.77 of the quad
+load's centre, so the quad's base follows its collector, and the tails under it follow too. The LNA
+cascode bases sit at a fixed 0.775 of vcc, which suits the cascodes at full current and the devices
+under them at their trickle. The LO follower sinks are hv nMOS. hv nMOS cascodes with their gates at
+0.78 of vcc sit over the IF sinks and the LNA's 500 uA mirror devices. Every beta helper's collector
+is on a rail of two diode drops, and a diode in series with each reference's collector takes back
+the helper's Vbe. Disabled at 2.625 V the channel draws 3.25 to 4.07 mA from vcc, most of it in the
 helper rail, the quad base divider, the cascode level dividers and the DAC reference's always-on
 diode, and the IF pins sit at 1.81 to 2.02 V, which drives about 200 uA into each 10 kohm load
 (enable_edges bench, tt, slow and fast, CI).
+
+At power-up the cascode bases, the quad base bias and the helper rail rise with vcc at once, while
+the trickle of about 0.1 uA a branch must first charge the bias lines and their loop capacitors. A
+faster ramp than the pin table allows therefore leaves stack devices unbiased above 1.6 V until the
+trickle has charged the bias lines. With vcc and vddd rising together from 0 V to 2.625 V and 1.32 V
+over 1 ms, the channel disabled and the reference rising with vcc, the largest Vce once vcc is up is
+1.525 V (LNA, fast, 125 C). At the slow corner with -40 C it is 1.378 V, with vddd alongside or 0.2
+ms late (startup bench, CI). A 20 us ramp gives 1.72 to 1.79 V for 37 to 68 us after vcc is up
+(single startup runs with supply_ramp=20u at tt, slow and fast, the duration read from their
+waveforms).
 
 In the netlist the macro is split in two: howler_rx (spice/howler_rx.sp) holds every analog block
 and takes the code and the bias enable at 1.2 V through kit buffers and level shifters, and
@@ -113,6 +123,8 @@ and balun as schematics, loaded by the extracted core.
 | Vce at 2.625 V, enabled | at most 1.6 V | 1.514 V | slow, -40 C | extracted core |
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
 | Vce through both enable edges, 2.625 V | at most 1.6 V | 1.526 V | slow, 125 C | extracted core |
+| Vce once vcc is up, vcc and vddd rising from 0 V over 1 ms to 2.625 V, channel disabled | at most 1.6 V | 1.525 V | fast, 125 C | extracted core |
+| The same with vddd 0.2 ms after vcc | at most 1.6 V | 1.378 V | slow, -40 C | extracted core |
 | Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.05 us | fast | extracted core |
 | Model conversion gain against the transistors, each corner at its own temperature | at most 1 dB | 0.16 dB | slow, -40 C | model and extracted core |
 | Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |

@@ -188,7 +188,7 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   attempts with sequenced control lines (RC ramps that bring the stages on in order, the quad
   bases held up, thresholds on the helper switches) reached 1.68 to 1.79 V and made the operating
   points fragile. The fix removes the timing from the problem: every stack now holds itself at
-  any current, and enable only steers the reference. The quad bases sit at 0.77 of the quad
+  any current from the trickle up, and enable only steers the reference. The quad bases sit at 0.77 of the quad
   load's centre, so the quad's collector-base voltage follows its collector as the tail current
   changes. The LNA cascode bases sit at 0.775 of vcc, which keeps both the cascodes (large Vbe)
   and the devices under them (small Vbe) under 1.6 V. The LO sinks are hv nMOS. The LNA mirror
@@ -198,6 +198,25 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   Vbe, so a reference sits near one Vbe at any current (a collector resistor drops nothing while
   the current is changing). The worst figure over both edges is now 1.53 V (schematic, slow
   corner, 125 C), and the 125 C runs no longer stop at the disable edge.
+- **Vce over 1.6 V after a fast power-up.** The startup, headroom and enable_edges benches all began
+  from an operating point with the trickle already flowing, and none ramped the supply. Ramped from
+  0 V with the channel disabled, each bias branch has only its trickle of about 0.1 uA to charge the
+  bias lines (8.4 pF on the tail reference and 1.35 pF on the tail bases, 2 pF on each LNA reference
+  line, 1 pF on iref), while the cascode bases, the quad base bias and the helper rail rise with vcc
+  at once. Until the lines are charged, the device under each of them sits near zero current with
+  the whole level across it. In single startup runs with the power-up case (extracted core, 2.625 V,
+  code 0), a 20 us ramp gave 1.72 V at tt, 1.79 V at the slow corner with -40 C (the helpers on the
+  rail) and 1.77 V at the fast corner with 125 C (the LNA's lower devices), above 1.6 V for 37 to 68
+  us after vcc was up, and a 1 us ramp 1.79 V at the slow corner. A 200 us ramp gave 1.41 to 1.52 V
+  and a 1 ms ramp 1.378 to 1.525 V, with the same 1.378 V at the slow corner when vddd came 0.2 ms
+  late or the ramp took 5 ms. The circuit is unchanged. The datasheet asks for a vcc rise of 1 ms or
+  more with vddd alongside or up to 0.2 ms later, and the startup bench's power-up case holds that
+  ramp in the rows vce_power_up (three corners) and vce_power_up_vddd_late (slow). Its figure is
+  read from the moment vcc is up, because while vcc rises the bench's ideal reference source lifts
+  the iref pin above vcc (1.70 V with vcc at 0.75 V, slow corner), which a reference drawn from vcc
+  cannot do. The late-vddd case stopped with "timestep too small" at the IF reference
+  (xcore.xif_xqr) as vddd came up after ramps of 200 us and less (tt at 200 us, slow at 20 us and 1
+  us). Those runs are outside the rows and were not pursued.
 - **LNA cascodes at 1.65 V while disabled.** With the cascode bases pulled down to 1.72 V by the
   disabled hold, the LNA's trickle of about 40 uA at -40 C left the first cascode 1.65 V. A hold
   at 1.92 V had earlier left the device under it at 1.65 V at 125 C. A fixed fraction of vcc,
