@@ -23,10 +23,11 @@ the output offset once on the production tester.
 The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS.
 Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
 as schematics. The figures below are the worst over the corners, temperatures and samples that each
-row runs, from the run of `.ci/run` on a clean clone at commit df0e1a4, which ran `signoff run` on
-both configurations: both ended in SIGNOFF PASS. Stretch rows gate nothing. signoff/pending lists
-no open row, cell or fault. The Doppler SNR is the worst of the three records that `make doppler`
-made on the model at commit 75c4f5e, which no row judges.
+row runs, from the run of `.ci/run` on a clean clone at commit 81d6bc2, which ran `signoff run` on
+both configurations: both ended in SIGNOFF PASS. Every row that the run at df0e1a4 held gave the
+same figure in both runs. Stretch rows gate nothing. signoff/pending lists no open row, cell or
+fault. The Doppler SNR is the worst of the three records that `make doppler` made on the model at
+commit 75c4f5e, which no row judges.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -100,42 +101,39 @@ each sign-off run by bench (.ci/run_times.py).
 
 ## Run time
 
-.ci/run took 3603 s of wall time on 8 cores at df0e1a4, and make test used 416 CPU-minutes of user
-time. That is twice the 30 minutes that CI aims at, and well inside its 120. The table gives each
-bench's time a run as .ci/run_times.py read it in that run, from a run's command file to its log
-(one ngspice thread a run, eight side by side), and how many runs a CI run makes. The trim takes
-more than half of it. Its sessions print their own CPU time too (cpu_s, 538 to 667 s), and of that
-the seven LO runs of 2.25 ns take nearly all, the model's searches under 0.3 s. signoff starts the
-runs in the order of the locked rows, so the compression sweep, a stretch row near the end of that
-list, began 38 minutes into the receiver's runs and ran alone for its last 4 minutes, before the
-faults started. The model bench added 18 CPU-minutes, the fault aimed at its figures 7 and the bias
-loops 7. The trim took 242 CPU-minutes against 194 in the clean-clone run at ef96938, with a run
-more a session for the DAC step, partly paid back by runs that end at 2.25 ns instead of 2.5 ns
-(doc/design-notes.md). The sum of the runs below, 420 CPU-minutes, agrees with make test's user
-time. A second clean-clone run at 1a37633, whose changes from df0e1a4 were the run-time reader, a
-comment in the configuration and the docs, gave every figure of both configurations to the last
-digit, both SIGNOFF PASS, in 3282 s and 379 CPU-minutes: the same work took 9% less time on this
-shared machine.
+.ci/run took 1262 s of wall time on 8 cores at 81d6bc2, and make test used 156 CPU-minutes of user
+time, inside the 30 minutes that CI aims at. The table gives each bench's time a run as
+.ci/run_times.py read it in that run, from a run's command file to its log (one ngspice thread a
+run, eight side by side), how many runs a CI run makes and each bench's share of the CPU time of
+all runs. Budget by the shares and the CPU time, not by the wall time of one run: the run at
+df0e1a4, the same work without the four power-up runs and with every figure the same, took 416
+CPU-minutes and 3603 s on the machine of that run, 2.7 times as long. The trim takes 61% of it.
+Its sessions print their own CPU time too (cpu_s, 207 to 270 s), and of that the seven LO runs of
+2.25 ns take nearly all, the model's searches under 0.3 s. signoff starts the runs in the order of
+the locked rows, which list the whole macro's run, the compression sweep and the noise cascade
+ahead of the trim, so those started together at the start of the receiver's runs, and eight runs
+stood side by side until the last enable_edges and startup runs ended 1134 s in. The sum of the
+runs below, 156 CPU-minutes, agrees with make test's user time.
 
-| Bench | CPU a run | Runs in CI | CPU in CI | What a run covers |
-|---|---|---|---|---|
-| trim | 542 to 676 s | 24 | 242 min | one session: seven 2.25 ns LO runs at 1 ps (six at code 32), about 15 operating points and the searches on the model |
-| conversion | 238 to 297 s | 9 | 39 min | one corner and temperature, 5 ns at 0.5 ps |
-| headroom | 89 to 119 s | 15 | 26 min | one supply, temperature and enable state |
-| system | 1140 s | 1 | 19 min | 5.6 us of the macro with howler_ctrl co-simulated |
-| model | 350 to 393 s | 3 | 18 min | block runs, a 2 ns LO-only run, the conversion transient and the model |
-| p1db | 724 s | 1 | 12 min | four input powers |
-| core_noise | 50 to 96 s | 9 | 11 min | howler_core configuration |
-| lna_sp | 34 to 73 s | 9, and 9 for the LNA fault | 13 min | |
-| if_path | 36 to 65 s | 9, and 9 for the IF reference fault | 14 min | |
-| bias_loop | 35 to 53 s | 9 | 7 min | one operating point and ten .ac sweeps |
-| enable_edges | 59 to 83 s | 6 | 7 min | 8 us with two enable edges |
-| rx_noise | 375 s | 1 | 6 min | |
-| flow | 136 s | 1 | 2 min | with two cores |
-| lna_noise | 10 to 18 s | 9 | 2 min | |
-| startup | 36 to 40 s | 3 | 2 min | 8 us with one enable edge |
-| logic | under 1 s | 2 | | one more for the enable fault |
-| core layout fault, rebuilt and checked | 6 s | 1 | | howler_core configuration |
+| Bench | CPU a run | Runs in CI | CPU in CI | Share | What a run covers |
+|---|---|---|---|---|---|
+| trim | 208 to 271 s | 24 | 94.8 min | 60.8% | one session: seven 2.25 ns LO runs at 1 ps (six at code 32), about 15 operating points and the searches on the model |
+| conversion | 68 to 88 s | 9 | 11.6 min | 7.4% | one corner and temperature, 5 ns at 0.5 ps |
+| headroom | 29 to 43 s | 15 | 8.8 min | 5.6% | one supply, temperature and enable state |
+| system | 438 s | 1 | 7.3 min | 4.7% | 5.6 us of the macro with howler_ctrl co-simulated |
+| model | 109 to 126 s | 3 | 5.8 min | 3.7% | block runs, a 2 ns LO-only run, the conversion transient and the model |
+| p1db | 316 s | 1 | 5.3 min | 3.4% | four input powers |
+| if_path | 11 to 28 s | 9, and 9 for the IF reference fault | 5.2 min | 3.3% |  |
+| lna_sp | 9 to 25 s | 9, and 9 for the LNA fault | 4.7 min | 3.0% |  |
+| core_noise | 15 to 26 s | 9 | 3.0 min | 1.9% | howler_core configuration |
+| bias_loop | 11 to 16 s | 9 | 2.1 min | 1.4% | one operating point and ten .ac sweeps |
+| rx_noise | 127 s | 1 | 2.1 min | 1.4% |  |
+| enable_edges | 17 to 23 s | 6 | 1.9 min | 1.2% | 8 us with two enable edges |
+| startup | 13 to 19 s | 7 | 1.9 min | 1.2% | 8 us with one enable edge (3 runs), or 2 ms of power-up (4 runs) |
+| flow | 48 s | 1 | 0.8 min | 0.5% | with two cores |
+| lna_noise | 4 to 6 s | 9 | 0.7 min | 0.5% |  |
+| logic | under 1 s | 2 | | | one more for the enable fault |
+| core layout fault, rebuilt and checked | 2 s | 1 | | | howler_core configuration |
 
 ## Layout of the repository
 

@@ -11,9 +11,10 @@ the IF pair, so the correction passes through the same gain as an input offset.
 
 The core (quad, IF amplifier and trim DAC) is drawn, and every figure of a row that holds the core
 comes from its extraction (capacitance only) with the other blocks as schematics. The figures name
-the run that made them: CI is the run of `.ci/run` on a clean clone at commit df0e1a4, which ran
+the run that made them: CI is the run of `.ci/run` on a clean clone at commit 81d6bc2, which ran
 `signoff run` on signoff/howler_core.toml and signoff/howler_rx.toml, and single-bench runs are
-`signoff sim signoff/howler_rx.toml BENCH` as named.
+`signoff sim signoff/howler_rx.toml BENCH` as named. The model bench and trim figures below, and
+every row that the earlier CI run at df0e1a4 held, came out the same in both runs.
 
 ## Operation
 
@@ -278,8 +279,10 @@ layout/howler_core.py and `make layout-plot` draws the picture.
   positive). The bias loop bench holds every thermal node with 1 F in .ac, so its margins are those
   of isothermal devices, 0.3 degrees at most from the native figure at the crossings. if_path's
   1 kHz noise moves by about 1% with it.
-- CI takes about an hour on 8 cores, twice the 30 minutes that it aims at. The trim's 24 sessions
-  take more than half of it (README, Run time).
+- CI took 21 minutes on 8 cores at 81d6bc2 (156 CPU-minutes), and the same work took 416
+  CPU-minutes and an hour on the machine of the run at df0e1a4, so whether CI stays inside the 30
+  minutes that it aims at depends on the machine. The trim's 24 sessions take 61% of it (README,
+  Run time).
 - Every HBT self-heats, and from an operating point without the LO the units' temperatures take
   tens of ns to reach those with the LO running. The trim bench estimates them within each run and
   sets them at 1 ns (trim/howler_trim/thermal.py); a bench that starts the LO from a plain

@@ -471,7 +471,9 @@ the mismatch would not pass unseen.
   that the system bench and the compression sweep came first, to keep the sweep from running alone
   at the end. In the next CI run signoff started the conversion runs first, then the system bench
   and the LNA benches, in the order of the locked rows that use them, so the order of the benches
-  in the configuration changes nothing.
+  in the configuration changes nothing. The locked rows now list the long single runs first, and in
+  the CI run at 81d6bc2 the system bench, the compression sweep and the noise cascade started with
+  the first trim sessions.
 - **The IF reference fault stopped applying.** The planted fault's patch was made against the bias
   block before its helper loops were compensated. The 1.5 pF on ibif, placed right after the
   mirror device that the patch narrows, changed the patch's context, and patch refused it. The
