@@ -49,7 +49,7 @@ commit 75c4f5e, which no row judges.
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
 | Vce through both enable edges, 2.625 V | at most 1.6 V | 1.526 V | slow, 125 C | extracted core |
 | Vce once vcc is up, vcc and vddd rising from 0 V over 1 ms to 2.625 V, channel disabled | at most 1.6 V | 1.525 V | fast, 125 C | extracted core |
-| The same with vddd 0.2 ms after vcc | at most 1.6 V | 1.378 V | slow, -40 C | extracted core |
+| The same with vddd 0.2 ms after vcc | at most 1.6 V | 1.3775 V | slow, -40 C | extracted core |
 | Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.05 us | fast | extracted core |
 | Model conversion gain against the transistors, each corner at its own temperature | at most 1 dB | 0.16 dB | slow, -40 C | model and extracted core |
 | Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |

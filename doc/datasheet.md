@@ -73,7 +73,7 @@ the trickle of about 0.1 uA a branch must first charge the bias lines and their 
 faster ramp than the pin table allows therefore leaves stack devices unbiased above 1.6 V until the
 trickle has charged the bias lines. With vcc and vddd rising together from 0 V to 2.625 V and 1.32 V
 over 1 ms, the channel disabled and the reference rising with vcc, the largest Vce once vcc is up is
-1.525 V (LNA, fast, 125 C). At the slow corner with -40 C it is 1.378 V, with vddd alongside or 0.2
+1.525 V (LNA, fast, 125 C). At the slow corner with -40 C it is 1.3775 V, with vddd alongside or 0.2
 ms late (startup bench, CI). A 20 us ramp gives 1.72 to 1.79 V for 37 to 68 us after vcc is up
 (single startup runs with supply_ramp=20u at tt, slow and fast, the duration read from their
 waveforms).
@@ -125,7 +125,7 @@ and balun as schematics, loaded by the extracted core.
 | Vce at 2.625 V, disabled | at most 1.6 V | 1.548 V | slow, 125 C | extracted core |
 | Vce through both enable edges, 2.625 V | at most 1.6 V | 1.526 V | slow, 125 C | extracted core |
 | Vce once vcc is up, vcc and vddd rising from 0 V over 1 ms to 2.625 V, channel disabled | at most 1.6 V | 1.525 V | fast, 125 C | extracted core |
-| The same with vddd 0.2 ms after vcc | at most 1.6 V | 1.378 V | slow, -40 C | extracted core |
+| The same with vddd 0.2 ms after vcc | at most 1.6 V | 1.3775 V | slow, -40 C | extracted core |
 | Bias start-up, code 0, latest branch or IF output within 1% | at most 2 us | 1.05 us | fast | extracted core |
 | Model conversion gain against the transistors, each corner at its own temperature | at most 1 dB | 0.16 dB | slow, -40 C | model and extracted core |
 | Control logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | |

@@ -180,24 +180,24 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   switched pull-downs on the cascode bases and the LO termination, en-gated switches in the
   collectors of the IF sinks and the LNA's 500 uA mirror devices, and pMOS switches in the beta
   helpers' collectors. That met the disabled state (1.46 V) but not the edges below.
-- **Vce over 1.6 V at the enable edges.** The enable_edges bench takes the enable low and high
-  again at 2.625 V with the LO off. The holds acted on en and enb at once, while the bias currents
-  take 10 to 100 ns to go or come back, so for 9 to 50 ns the beta helpers (2.50 V, their
-  collector switches closed before any current flowed), the quad (2.04 V), the LNA mirror devices,
-  the LO followers and sinks, the IF sinks and the reference diodes reached 1.7 to 2.5 V. Ten
-  attempts with sequenced control lines (RC ramps that bring the stages on in order, the quad
-  bases held up, thresholds on the helper switches) reached 1.68 to 1.79 V and made the operating
-  points fragile. The fix removes the timing from the problem: every stack now holds itself at
-  any current from the trickle up, and enable only steers the reference. The quad bases sit at 0.77 of the quad
-  load's centre, so the quad's collector-base voltage follows its collector as the tail current
-  changes. The LNA cascode bases sit at 0.775 of vcc, which keeps both the cascodes (large Vbe)
-  and the devices under them (small Vbe) under 1.6 V. The LO sinks are hv nMOS. The LNA mirror
-  devices and the IF sinks have hv nMOS cascodes whose gates sit at 0.78 of vcc, so their sources
-  stop near 1.5 V when the current is gone. Every beta helper's collector is on a rail of two
-  diode drops, and a diode in series with each reference's collector takes back the helper's
-  Vbe, so a reference sits near one Vbe at any current (a collector resistor drops nothing while
-  the current is changing). The worst figure over both edges is now 1.53 V (schematic, slow
-  corner, 125 C), and the 125 C runs no longer stop at the disable edge.
+- **Vce over 1.6 V at the enable edges.** The enable_edges bench takes the enable low and high again
+  at 2.625 V with the LO off. The holds acted on en and enb at once, while the bias currents take 10
+  to 100 ns to go or come back, so for 9 to 50 ns the beta helpers (2.50 V, their collector switches
+  closed before any current flowed), the quad (2.04 V), the LNA mirror devices, the LO followers and
+  sinks, the IF sinks and the reference diodes reached 1.7 to 2.5 V. Ten attempts with sequenced
+  control lines (RC ramps that bring the stages on in order, the quad bases held up, thresholds on
+  the helper switches) reached 1.68 to 1.79 V and made the operating points fragile. The fix removes
+  the timing from the problem: every stack now holds itself at any current from the trickle up, and
+  enable only steers the reference. The quad bases sit at 0.77 of the quad load's centre, so the
+  quad's collector-base voltage follows its collector as the tail current changes. The LNA cascode
+  bases sit at 0.775 of vcc, which keeps both the cascodes (large Vbe) and the devices under them
+  (small Vbe) under 1.6 V. The LO sinks are hv nMOS. The LNA mirror devices and the IF sinks have hv
+  nMOS cascodes whose gates sit at 0.78 of vcc, so their sources stop near 1.5 V when the current is
+  gone. Every beta helper's collector is on a rail of two diode drops, and a diode in series with
+  each reference's collector takes back the helper's Vbe, so a reference sits near one Vbe at any
+  current (a collector resistor drops nothing while the current is changing). The worst figure over
+  both edges is now 1.53 V (schematic, slow corner, 125 C), and the 125 C runs no longer stop at the
+  disable edge.
 - **Vce over 1.6 V after a fast power-up.** The startup, headroom and enable_edges benches all began
   from an operating point with the trickle already flowing, and none ramped the supply. Ramped from
   0 V with the channel disabled, each bias branch has only its trickle of about 0.1 uA to charge the
@@ -208,7 +208,7 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   code 0), a 20 us ramp gave 1.72 V at tt, 1.79 V at the slow corner with -40 C (the helpers on the
   rail) and 1.77 V at the fast corner with 125 C (the LNA's lower devices), above 1.6 V for 37 to 68
   us after vcc was up, and a 1 us ramp 1.79 V at the slow corner. A 200 us ramp gave 1.41 to 1.52 V
-  and a 1 ms ramp 1.378 to 1.525 V, with the same 1.378 V at the slow corner when vddd came 0.2 ms
+  and a 1 ms ramp 1.3775 to 1.525 V, with the same 1.3775 V at the slow corner when vddd came 0.2 ms
   late or the ramp took 5 ms. The circuit is unchanged. The datasheet asks for a vcc rise of 1 ms or
   more with vddd alongside or up to 0.2 ms later, and the startup bench's power-up case holds that
   ramp in the rows vce_power_up (three corners) and vce_power_up_vddd_late (slow). Its figure is
