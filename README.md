@@ -104,16 +104,18 @@ each sign-off run by bench (.ci/run_times.py).
 .ci/run took 1262 s of wall time on 8 cores at 81d6bc2, and make test used 156 CPU-minutes of user
 time, inside the 30 minutes that CI aims at. The table gives each bench's time a run as
 .ci/run_times.py read it in that run, from a run's command file to its log (one ngspice thread a
-run, eight side by side), how many runs a CI run makes and each bench's share of the CPU time of
-all runs. Budget by the shares and the CPU time, not by the wall time of one run: the run at
-df0e1a4, the same work without the four power-up runs and with every figure the same, took 416
-CPU-minutes and 3603 s on the machine of that run, 2.7 times as long. The trim takes 61% of it.
-Its sessions print their own CPU time too (cpu_s, 207 to 270 s), and of that the seven LO runs of
-2.25 ns take nearly all, the model's searches under 0.3 s. signoff starts the runs in the order of
-the locked rows, which list the whole macro's run, the compression sweep and the noise cascade
-ahead of the trim, so those started together at the start of the receiver's runs, and eight runs
-stood side by side until the last enable_edges and startup runs ended 1134 s in. The sum of the
-runs below, 156 CPU-minutes, agrees with make test's user time.
+run, eight side by side), how many runs a CI run makes and each bench's share of the CPU time of all
+runs. Budget by the shares and the CPU time, not by the wall time of one run: the run at df0e1a4,
+the same work without the four power-up runs and with every figure the same, took 416 CPU-minutes
+and 3603 s on the machine of that run, 2.7 times as long. The trim takes 61% of it. Its sessions
+print their own CPU time too (cpu_s, 207 to 270 s), and of that the seven LO runs of 2.25 ns take
+nearly all, the model's searches under 0.3 s. signoff starts the runs in the order of the locked
+rows, which list the whole macro's run, the compression sweep and the noise cascade ahead of the
+trim, so those started together at the start of the receiver's runs, and eight runs stood side by
+side until the last enable_edges and startup runs ended 1134 s in. The sum of the runs below, 156
+CPU-minutes, agrees with make test's user time. A second clean-clone run at 725d794, whose changes
+from 81d6bc2 are in the docs alone, gave every figure the same, both SIGNOFF PASS, in 1170 s and 144
+CPU-minutes.
 
 | Bench | CPU a run | Runs in CI | CPU in CI | Share | What a run covers |
 |---|---|---|---|---|---|
