@@ -7,13 +7,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl run test unit signoff logic flow plots clean gds layout-plot osdi doppler
+.PHONY: all deps rtl run test unit signoff logic flow plots clean gds wide-space layout-plot osdi doppler
 
 # everything a bench needs: the co-simulated logic, the core's GDS and the compiled model
 all: rtl gds osdi
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 
 # control logic for the co-simulated system bench
 rtl: build/rtl/howler_ctrl_cosim.vvp
@@ -32,7 +33,7 @@ unit: deps
 signoff: rtl gds osdi
 	@for config in $(SIGNED); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-test: unit signoff
+test: unit wide-space signoff
 
 clean:
 	rm -rf build
@@ -68,6 +69,11 @@ gds: build/gds/howler_core.gds
 
 build/gds/howler_core.gds: layout/howler_core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/howler_core.py $@
+
+# the kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), where signoff's DRC deck sees no
+# pair of two wide lines
+wide-space: build/gds/howler_core.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/wide_space.py $< howler_core
 
 # core layout picture for the docs
 layout-plot: doc/core_layout.png

@@ -250,12 +250,15 @@ def hbt_row(c, centre, units, y, above, below, flip=False, full=False):
             c.box("m1", x + 1.3, y - 1.26, x + 1.7, y + 1.25)
         else:
             # 1 mA a quad unit needs the whole 1.8 um of the collector strip on Metal1. Elsewhere a
-            # plain and a flipped row share a channel, and their stubs take opposite halves.
+            # plain and a flipped row share a channel, and their stubs take opposite halves. In rows
+            # of one orientation (the sinks) a unit's collector stub runs beside the base stub of the
+            # unit above it, so the two halves keep 0.24 um apart: both are wider than 0.3 um, which
+            # asks for 0.22 um over a run of more than 1 um (M1.e).
             if full:
                 collector_channel.m1(collector, x - 0.9, x + 0.9, y + up * 1.01)
             else:
-                collector_channel.m1(collector, x - 0.9 * up, x - 0.1 * up, y + up * 1.01)
-        base_channel.m1(base, x + 0.1 * up, x + 0.9 * up, y - up * 1.02)
+                collector_channel.m1(collector, x - 0.9 * up, x - 0.12 * up, y + up * 1.01)
+        base_channel.m1(base, x + 0.12 * up, x + 0.9 * up, y - up * 1.02)
         if full:
             c.via(x - 0.85, y - 0.65, x + 0.85, y + 0.65, "m2", "m3")
             base_channel.m3(emitter, x - 0.85, x + 0.85, y)

@@ -20,7 +20,9 @@ the output offset once on the production tester.
 
 ## Results
 
-The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS.
+The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS,
+and `make wide-space` finds no pair under the kit's wide-line spacing rules, which signoff's DRC deck
+does not check between two wide lines.
 Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
 as schematics. The figures below are the worst over the corners, temperatures and samples that each
 row runs, from the run of `.ci/run` on a clean clone at commit 81d6bc2, which ran `signoff run` on
@@ -80,7 +82,7 @@ Two commands, from a clone of this repository on a machine with the tools listed
 | Command | What it does |
 |---|---|
 | `make run` | the main job: the whole receiver at typical, printing its conversion gain and power |
-| `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | the unit tests, the wide-line spacing check of the core's layout (`make wide-space`), then `signoff run` on every configuration in signoff/ |
 
 `make all` builds everything that a bench needs from source (the co-simulated logic, the core's
 GDS from its script and the baseband model from its Verilog-A), so that any bench can be run after
@@ -90,10 +92,10 @@ and `make doppler` the one-second Doppler record on the model. Neither runs in C
 
 The project needs ngspice (with the XSPICE d_cosim and filesource models and Icarus' ivlng
 library), Icarus Verilog, OpenVAF, KLayout with its Python module in `$PYTHON_EXE` (default
-/opt/eda/bin/python3), Magic and netgen, Python 3 with NumPy and pytest (`make test` installs the
-last two with pip where they are missing; `make plots` and `make doppler` add matplotlib), the IHP
-SG13G2 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, and `signoff`, the project's
-sign-off command. `make test` builds the core's GDS and the model before the sign-off. Only a run
+/opt/eda/bin/python3), Magic and netgen, Python 3 with NumPy, pytest and the klayout module
+(`make test` installs them with pip where they are missing; `make plots` and `make doppler` add
+matplotlib), the IHP SG13G2 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, and
+`signoff`, the project's sign-off command. `make test` builds the core's GDS and the model before the sign-off. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the list of open items, signoff/pending, which CI prints. CI (.ci/run) installs what it uses,
 runs `make test`, and prints its wall time, the CPU time of everything that it ran and the time of
@@ -142,7 +144,7 @@ CPU-minutes.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; howler_rx.sp is the top level, howler_controls.sp its 1.2 V to 2.5 V control path |
-| layout/ | the core's layout script and the script that draws doc/core_layout.png |
+| layout/ | the core's layout script, its wide-line spacing check (wide_space.py) and the script that draws doc/core_layout.png |
 | model/ | the baseband model in Verilog-A and the Doppler record on it |
 | benches/ | plain ngspice benches and their post-processing scripts, the command benches of the model (howler_model) and of the bias loops, pins.sp (the supplies and control pins they share), and crossed_corners.toml, the crossed corners run outside CI |
 | rtl/, tb/ | howler_ctrl and its self-checking testbench; the co-simulation wrapper with its clock |

@@ -267,6 +267,10 @@ layout/howler_core.py and `make layout-plot` draws the picture.
 
 ## Known limitations
 
+- signoff's DRC runs the kit's KLayout deck, which takes the wide-line spacing rules (M1.e, M1.f,
+  Mn.e, Mn.f, TM2.bR) as a separation between a metal and its own wide part and so reports no pair
+  in which both lines are wide. `make wide-space` (layout/wide_space.py, in `make test`) checks
+  those rules on the core from the kit's own figures and finds no pair.
 - While disabled the IF followers keep a trickle, the IF pins sit near 2 V and each drives about
   200 uA into its 10 kohm load. A receiver that needs the pins low while the channel is off must
   disconnect its own inputs.

@@ -128,6 +128,13 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   stubs at the same x overlapped (ifp to ifn), and the degeneration's stubs met the IF pair's base
   stubs in one channel (outn to tapp). Flipped rows are now offset by half a pitch with their stubs
   in opposite halves of the cell, and the degeneration has a channel of its own.
+- **M1.e between the sink rows.** In rows of one orientation (the sinks) a unit's collector stub
+  and the base stub of the unit above it reach one channel side by side, both 0.8 um wide. At
+  0.2 um apart they broke M1.e (0.22 um beside a line over 0.3 um, run over 1 um) in 59 places,
+  which signoff's DRC did not report: the kit's deck takes the rule as a separation between the
+  metal and its own wide part, and that sees no pair of two wide lines. The stubs keep 0.24 um
+  apart, and layout/wide_space.py (`make wide-space`, part of `make test`) checks M1.e, M1.f,
+  Mn.e, Mn.f and TM2.bR on the core.
 - **Metal1 current density on the sink switches.** 0.4 um drain strips on the 2.5 mA switches
   exceeded the kit's 1 mA/um for Metal1. They are drawn with 12 fingers (0.44 um strips), which
   LVS merges into the schematic's single device.
