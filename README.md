@@ -21,13 +21,12 @@ the output offset once on the production tester.
 ## Results
 
 The core (quad, IF amplifier, trim DAC) is drawn by layout/howler_core.py and passes DRC and LVS,
-and `make wide-space` finds no pair under the kit's wide-line spacing rules, which signoff's DRC deck
-does not check between two wide lines.
-Every row whose block is the core simulates its extraction (capacitance only) with the other blocks
-as schematics. The figures below are the worst over the corners, temperatures and samples that each
-row runs, from the run of `.ci/run` on a clean clone at commit 81d6bc2, which ran `signoff run` on
-both configurations: both ended in SIGNOFF PASS. Every row that the run at df0e1a4 held gave the
-same figure in both runs. Stretch rows gate nothing. signoff/pending lists no open row, cell or
+and `make wide-space` finds no pair under the kit's wide-line spacing rules, which signoff's DRC
+deck does not check between two wide lines. Every row whose block is the core simulates its
+extraction (capacitance only) with the other blocks as schematics. The figures below are the worst
+over the corners, temperatures and samples that each row runs, from the run of `.ci/run` on a clean
+clone at commit 1c2c0f4, which ran `signoff run` on both configurations: both ended in SIGNOFF
+PASS. Stretch rows gate nothing. signoff/pending lists no open row, cell or
 fault. The Doppler SNR is the worst of the three records that `make doppler` made on the model at
 commit 75c4f5e, which no row judges.
 
@@ -39,11 +38,11 @@ commit 75c4f5e, which no row judges.
 | LNA S11, 59 to 63 GHz | at most -10 dB | -14.7 dB | fast, -40 C | schematic |
 | LNA and balun stability mu, 1 to 150 GHz, with the real tails | at least 1 | 1.027 | fast, -40 C | schematic |
 | LNA noise figure at 61 GHz | at most 8 dB | 7.10 dB | slow, 125 C | schematic |
-| Phase margin of the beta-helper loops, .ac | at least 45 deg | 64.6 deg | fast, 125 C | extracted core |
+| Phase margin of the beta-helper loops, .ac | at least 45 deg | 65.2 deg | fast, 125 C | extracted core |
 | IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.58 mV | slow, sample 3 | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.57 mV | slow, sample 3 | extracted core |
 | Trim range beyond the untrimmed offset | at least 25% | 262% | slow, sample 8 | extracted core |
 | Offset drift with the code held | at most 15 mV | 6.60 mV | slow, sample 4 | extracted core |
 | Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
@@ -70,7 +69,7 @@ transistors. Each offset is read in the last 30 LO periods of a 2.25 ns run, in 
 self-heating is estimated from the 30 periods before 1 ns and set there
 (trim/howler_trim/thermal.py). In the CI run the verified offset came within 0.095 mV of the model's
 prediction in every one of the 24 sessions, so none needed its one refit, and the reading moved by
-0.015 to 0.092 mV from the 30 periods before (settle_mv). Crossed corners (slow with the high
+0.016 to 0.093 mV from the 30 periods before (settle_mv). Crossed corners (slow with the high
 supply, fast with the low supply, passives against transistors) were run once outside CI, on the
 circuit with the compensated bias loops, and nothing failed there: doc/crossed-corners.md has the
 figures and the commands.
@@ -103,39 +102,38 @@ each sign-off run by bench (.ci/run_times.py).
 
 ## Run time
 
-.ci/run took 1262 s of wall time on 8 cores at 81d6bc2, and make test used 156 CPU-minutes of user
+.ci/run took 1225 s of wall time on 8 cores at 1c2c0f4, and make test used 150 CPU-minutes of user
 time, inside the 30 minutes that CI aims at. The table gives each bench's time a run as
 .ci/run_times.py read it in that run, from a run's command file to its log (one ngspice thread a
 run, eight side by side), how many runs a CI run makes and each bench's share of the CPU time of all
 runs. Budget by the shares and the CPU time, not by the wall time of one run: the run at df0e1a4,
-the same work without the four power-up runs and with every figure the same, took 416 CPU-minutes
-and 3603 s on the machine of that run, 2.7 times as long. The trim takes 61% of it. Its sessions
-print their own CPU time too (cpu_s, 207 to 270 s), and of that the seven LO runs of 2.25 ns take
-nearly all, the model's searches under 0.3 s. signoff starts the runs in the order of the locked
-rows, which list the whole macro's run, the compression sweep and the noise cascade ahead of the
-trim, so those started together at the start of the receiver's runs, and eight runs stood side by
-side until the last enable_edges and startup runs ended 1134 s in. The sum of the runs below, 156
-CPU-minutes, agrees with make test's user time. A second clean-clone run at 725d794, whose changes
-from 81d6bc2 are in the docs alone, gave every figure the same, both SIGNOFF PASS, in 1170 s and 144
-CPU-minutes.
+the same work without the four power-up runs, took 416 CPU-minutes and 3603 s on the machine of
+that run, 2.7 times as long. The trim takes 60% of it. Its sessions print their own CPU time too
+(cpu_s, 205 to 239 s), and of that the seven LO runs of 2.25 ns take nearly all, the model's
+searches under 0.1 s. signoff starts the runs in the order of the locked rows, which list the whole
+macro's run, the compression sweep and the noise cascade ahead of the trim, so those started
+together at the start of the receiver's runs, and eight runs stood side by side until the last
+enable_edges and startup runs ended 1082 s in. The sum of the runs below, 150 CPU-minutes, agrees
+with make test's user time. The unit tests and the wide-line spacing check take about a second
+each.
 
 | Bench | CPU a run | Runs in CI | CPU in CI | Share | What a run covers |
 |---|---|---|---|---|---|
-| trim | 208 to 271 s | 24 | 94.8 min | 60.8% | one session: seven 2.25 ns LO runs at 1 ps (six at code 32), about 15 operating points and the searches on the model |
-| conversion | 68 to 88 s | 9 | 11.6 min | 7.4% | one corner and temperature, 5 ns at 0.5 ps |
-| headroom | 29 to 43 s | 15 | 8.8 min | 5.6% | one supply, temperature and enable state |
-| system | 438 s | 1 | 7.3 min | 4.7% | 5.6 us of the macro with howler_ctrl co-simulated |
-| model | 109 to 126 s | 3 | 5.8 min | 3.7% | block runs, a 2 ns LO-only run, the conversion transient and the model |
-| p1db | 316 s | 1 | 5.3 min | 3.4% | four input powers |
-| if_path | 11 to 28 s | 9, and 9 for the IF reference fault | 5.2 min | 3.3% |  |
-| lna_sp | 9 to 25 s | 9, and 9 for the LNA fault | 4.7 min | 3.0% |  |
-| core_noise | 15 to 26 s | 9 | 3.0 min | 1.9% | howler_core configuration |
-| bias_loop | 11 to 16 s | 9 | 2.1 min | 1.4% | one operating point and ten .ac sweeps |
-| rx_noise | 127 s | 1 | 2.1 min | 1.4% |  |
-| enable_edges | 17 to 23 s | 6 | 1.9 min | 1.2% | 8 us with two enable edges |
-| startup | 13 to 19 s | 7 | 1.9 min | 1.2% | 8 us with one enable edge (3 runs), or 2 ms of power-up (4 runs) |
-| flow | 48 s | 1 | 0.8 min | 0.5% | with two cores |
-| lna_noise | 4 to 6 s | 9 | 0.7 min | 0.5% |  |
+| trim | 206 to 240 s | 24 | 89.6 min | 59.6% | one session: seven 2.25 ns LO runs at 1 ps (six at code 32), about 15 operating points and the searches on the model |
+| conversion | 66 to 89 s | 9 | 11.2 min | 7.5% | one corner and temperature, 5 ns at 0.5 ps |
+| headroom | 31 to 42 s | 15 | 8.9 min | 5.9% | one supply, temperature and enable state |
+| system | 366 s | 1 | 6.1 min | 4.1% | 5.6 us of the macro with howler_ctrl co-simulated |
+| model | 115 to 124 s | 3 | 5.9 min | 3.9% | block runs, a 2 ns LO-only run, the conversion transient and the model |
+| if_path | 12 to 30 s | 9, and 9 for the IF reference fault | 5.5 min | 3.7% |  |
+| lna_sp | 10 to 24 s | 9, and 9 for the LNA fault | 4.9 min | 3.3% |  |
+| p1db | 267 s | 1 | 4.5 min | 3.0% | four input powers |
+| core_noise | 17 to 28 s | 9 | 3.4 min | 2.3% | howler_core configuration |
+| bias_loop | 13 to 20 s | 9 | 2.5 min | 1.7% | one operating point and ten .ac sweeps |
+| enable_edges | 20 to 27 s | 6 | 2.2 min | 1.4% | 8 us with two enable edges |
+| startup | 16 to 20 s | 7 | 2.1 min | 1.4% | 8 us with one enable edge (3 runs), or 2 ms of power-up (4 runs) |
+| rx_noise | 118 s | 1 | 2.0 min | 1.3% |  |
+| flow | 52 s | 1 | 0.9 min | 0.6% | with two cores |
+| lna_noise | 4 to 5 s | 9 | 0.7 min | 0.4% |  |
 | logic | under 1 s | 2 | | | one more for the enable fault |
 | core layout fault, rebuilt and checked | 2 s | 1 | | | howler_core configuration |
 

@@ -11,10 +11,9 @@ the IF pair, so the correction passes through the same gain as an input offset.
 
 The core (quad, IF amplifier and trim DAC) is drawn, and every figure of a row that holds the core
 comes from its extraction (capacitance only) with the other blocks as schematics. The figures name
-the run that made them: CI is the run of `.ci/run` on a clean clone at commit 81d6bc2, which ran
+the run that made them: CI is the run of `.ci/run` on a clean clone at commit 1c2c0f4, which ran
 `signoff run` on signoff/howler_core.toml and signoff/howler_rx.toml, and single-bench runs are
-`signoff sim signoff/howler_rx.toml BENCH` as named. The model bench and trim figures below, and
-every row that the earlier CI run at df0e1a4 held, came out the same in both runs.
+`signoff sim signoff/howler_rx.toml BENCH` as named.
 
 ## Operation
 
@@ -34,7 +33,7 @@ toggled at a time from code 32, scaled to that step. These fit the offset part o
 the LO running. Where the verified offset misses the model's prediction by more than 0.3 of a step,
 v0 is refitted and the search and verification run once more, and the better code is kept. Because
 each bit has its own weight, a major carry that is short of a unit is searched correctly. In the 24
-sessions of the CI run, the LO-off weights were scaled by 0.9988 to 1.0022 to meet the step with the
+sessions of the CI run, the LO-off weights were scaled by 0.9988 to 1.0023 to meet the step with the
 LO, and the verified offset came within 0.095 mV of the model's prediction, so no refit was needed.
 Most of the offset comes from Vbe mismatch and grows with absolute temperature, and so does the DAC
 current, so the code found at 27 C keeps the offset within a few mV from -40 to 125 C (the offset
@@ -75,8 +74,8 @@ trickle has charged the bias lines. With vcc and vddd rising together from 0 V t
 over 1 ms, the channel disabled and the reference rising with vcc, the largest Vce once vcc is up is
 1.525 V (LNA, fast, 125 C). At the slow corner with -40 C it is 1.3775 V, with vddd alongside or 0.2
 ms late (startup bench, CI). A 20 us ramp gives 1.72 to 1.79 V for 37 to 68 us after vcc is up
-(single startup runs with supply_ramp=20u at tt, slow and fast, the duration read from their
-waveforms).
+(single startup runs with supply_ramp=20u at tt, slow and fast at 1c2c0f4, the duration read from
+their waveforms).
 
 In the netlist the macro is split in two: howler_rx (spice/howler_rx.sp) holds every analog block
 and takes the code and the bias enable at 1.2 V through kit buffers and level shifters, and
@@ -113,11 +112,11 @@ and balun as schematics, loaded by the extracted core.
 | LNA S11, 59 to 63 GHz | at most -10 dB | -14.7 dB | fast, -40 C | schematic |
 | LNA and balun stability mu, 1 to 150 GHz, with the real tails | at least 1 | 1.027 | fast, -40 C | schematic |
 | LNA noise figure at 61 GHz | at most 8 dB | 7.10 dB | slow, 125 C | schematic |
-| Phase margin of the beta-helper loops, .ac | at least 45 deg | 64.6 deg | fast, 125 C | extracted core |
+| Phase margin of the beta-helper loops, .ac | at least 45 deg | 65.2 deg | fast, 125 C | extracted core |
 | IF input noise at 1 kHz, worst of codes 0, 32, 63 (.noise estimate) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF input noise of the core alone, through its real neighbours (howler_core configuration) | at most 20 nV/rtHz | 16.98 nV/rtHz | slow, 125 C | extracted core |
 | IF bandwidth | at least 1 GHz | 1.44 GHz | slow, 125 C | extracted core |
-| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.58 mV | slow, sample 3 | extracted core |
+| Offset after trim, 27 C, 2.5 V, 24 samples | at most 4 mV | 1.57 mV | slow, sample 3 | extracted core |
 | Trim range beyond the untrimmed offset | at least 25% | 262% | slow, sample 8 | extracted core |
 | Offset drift with the code held | at most 15 mV | 6.60 mV | slow, sample 4 | extracted core |
 | Base-collector forward bias, 2.375 V, -40 C | at most 0.5 V | 0.466 V | slow | extracted core |
@@ -283,9 +282,9 @@ layout/howler_core.py and `make layout-plot` draws the picture.
   positive). The bias loop bench holds every thermal node with 1 F in .ac, so its margins are those
   of isothermal devices, 0.3 degrees at most from the native figure at the crossings. if_path's
   1 kHz noise moves by about 1% with it.
-- CI took 21 minutes on 8 cores at 81d6bc2 (156 CPU-minutes), and the same work took 416
+- CI took 20 minutes on 8 cores at 1c2c0f4 (150 CPU-minutes), and the same benches took 416
   CPU-minutes and an hour on the machine of the run at df0e1a4, so whether CI stays inside the 30
-  minutes that it aims at depends on the machine. The trim's 24 sessions take 61% of it (README,
+  minutes that it aims at depends on the machine. The trim's 24 sessions take 60% of it (README,
   Run time).
 - Every HBT self-heats, and from an operating point without the LO the units' temperatures take
   tens of ns to reach those with the LO running. The trim bench estimates them within each run and

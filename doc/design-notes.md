@@ -211,8 +211,8 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   bias lines (8.4 pF on the tail reference and 1.35 pF on the tail bases, 2 pF on each LNA reference
   line, 1 pF on iref), while the cascode bases, the quad base bias and the helper rail rise with vcc
   at once. Until the lines are charged, the device under each of them sits near zero current with
-  the whole level across it. In single startup runs with the power-up case (extracted core, 2.625 V,
-  code 0), a 20 us ramp gave 1.72 V at tt, 1.79 V at the slow corner with -40 C (the helpers on the
+  the whole level across it. In single startup runs with the power-up case at 1c2c0f4 (extracted
+  core, 2.625 V, code 0), a 20 us ramp gave 1.72 V at tt, 1.79 V at the slow corner with -40 C (the helpers on the
   rail) and 1.77 V at the fast corner with 125 C (the LNA's lower devices), above 1.6 V for 37 to 68
   us after vcc was up, and a 1 us ramp 1.79 V at the slow corner. A 200 us ramp gave 1.41 to 1.52 V
   and a 1 ms ramp 1.3775 to 1.525 V, with the same 1.3775 V at the slow corner when vddd came 0.2 ms
@@ -221,9 +221,10 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   ramp in the rows vce_power_up (three corners) and vce_power_up_vddd_late (slow). Its figure is
   read from the moment vcc is up, because while vcc rises the bench's ideal reference source lifts
   the iref pin above vcc (1.70 V with vcc at 0.75 V, slow corner), which a reference drawn from vcc
-  cannot do. The late-vddd case stopped with "timestep too small" at the IF reference
-  (xcore.xif_xqr) as vddd came up after ramps of 200 us and less (tt at 200 us, slow at 20 us and 1
-  us). Those runs are outside the rows and were not pursued.
+  cannot do. With vddd 0.2 ms late, the same single runs came within 2 mV of those with vddd
+  alongside at 20 us (tt, slow and fast), 200 us (slow and fast) and 1 us (slow), and at tt with a
+  200 us ramp the run stopped with "timestep too small" at the IF reference (xcore.xif_xqr) as
+  vddd came up. That case is outside the rows and was not pursued.
 - **LNA cascodes at 1.65 V while disabled.** With the cascode bases pulled down to 1.72 V by the
   disabled hold, the LNA's trickle of about 40 uA at -40 C left the first cascode 1.65 V. A hold
   at 1.92 V had earlier left the device under it at 1.65 V at 125 C. A fixed fraction of vcc,
@@ -374,8 +375,8 @@ only MOS and HBT diodes.
   on a node of a few tens of fF. A MIM on each of those nodes now sets the crossing between 70 and
   350 MHz: 1 pF on iref, 2 pF on ib1 and ib2 in the LNA, and 1.5 pF on ibif. The ibif capacitor
   sits in the bias block at its output pin, so the drawn core is unchanged. The least margin is
-  now 64.6 degrees (IF reference, fast corner, 125 C). The extraction costs that loop about 6
-  degrees (70.5 against 76.7 with the core's schematic, tt, 27 C).
+  now 65.2 degrees (IF reference, fast corner, 125 C). The extraction costs that loop about 6
+  degrees (70.9 against 76.7 with the core's schematic, tt, 27 C).
 - **Loop gain negative at low frequency.** ngspice's VBIC puts the electrothermal coupling into .ac
   with the wrong sign. For one npn13G2 unit at 0.1 mA and Vce 0.77 V, the output conductance is
   +4.6 uS from two operating points and from a transient step, but -3.5 uS in .ac below 1 MHz
