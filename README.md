@@ -26,9 +26,9 @@ deck does not check between two wide lines. Every row whose block is the core si
 extraction (capacitance only) with the other blocks as schematics. The figures below are the worst
 over the corners, temperatures and samples that each row runs, from the run of `.ci/run` on a clean
 clone at commit 1c2c0f4, which ran `signoff run` on both configurations: both ended in SIGNOFF
-PASS. Stretch rows gate nothing. signoff/pending lists no open row, cell or
-fault. The Doppler SNR is the worst of the three records that `make doppler` made on the model at
-commit 75c4f5e, which no row judges.
+PASS. Stretch rows gate nothing. signoff/pending lists no open row, cell or fault. The Doppler SNR
+is the worst of the three records that `make doppler` made on the model at commit 75c4f5e, which no
+row judges.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -94,8 +94,8 @@ library), Icarus Verilog, OpenVAF, KLayout with its Python module in `$PYTHON_EX
 /opt/eda/bin/python3), Magic and netgen, Python 3 with NumPy, pytest and the klayout module
 (`make test` installs them with pip where they are missing; `make plots` and `make doppler` add
 matplotlib), the IHP SG13G2 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME`, and
-`signoff`, the project's sign-off command. `make test` builds the core's GDS and the model before the sign-off. Only a run
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+`signoff`, the project's sign-off command. `make test` builds the core's GDS and the model before
+the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the list of open items, signoff/pending, which CI prints. CI (.ci/run) installs what it uses,
 runs `make test`, and prints its wall time, the CPU time of everything that it ran and the time of
 each sign-off run by bench (.ci/run_times.py).

@@ -212,11 +212,11 @@ Each entry is a failure met while building howler-rx, with its cause and the fix
   line, 1 pF on iref), while the cascode bases, the quad base bias and the helper rail rise with vcc
   at once. Until the lines are charged, the device under each of them sits near zero current with
   the whole level across it. In single startup runs with the power-up case at 1c2c0f4 (extracted
-  core, 2.625 V, code 0), a 20 us ramp gave 1.72 V at tt, 1.79 V at the slow corner with -40 C (the helpers on the
-  rail) and 1.77 V at the fast corner with 125 C (the LNA's lower devices), above 1.6 V for 37 to 68
-  us after vcc was up, and a 1 us ramp 1.79 V at the slow corner. A 200 us ramp gave 1.41 to 1.52 V
-  and a 1 ms ramp 1.3775 to 1.525 V, with the same 1.3775 V at the slow corner when vddd came 0.2 ms
-  late or the ramp took 5 ms. The circuit is unchanged. The datasheet asks for a vcc rise of 1 ms or
+  core, 2.625 V, code 0), a 20 us ramp gave 1.72 V at tt, 1.79 V at the slow corner with -40 C
+  (the helpers on the rail) and 1.77 V at the fast corner with 125 C (the LNA's lower devices),
+  above 1.6 V for 37 to 68 us after vcc was up, and a 1 us ramp 1.79 V at the slow corner. A
+  200 us ramp gave 1.41 to 1.52 V and a 1 ms ramp 1.3775 to 1.525 V (CI), with the same 1.3775 V at
+  the slow corner when vddd came 0.2 ms late or the ramp took 5 ms. The circuit is unchanged. The datasheet asks for a vcc rise of 1 ms or
   more with vddd alongside or up to 0.2 ms later, and the startup bench's power-up case holds that
   ramp in the rows vce_power_up (three corners) and vce_power_up_vddd_late (slow). Its figure is
   read from the moment vcc is up, because while vcc rises the bench's ideal reference source lifts
@@ -376,7 +376,8 @@ only MOS and HBT diodes.
   350 MHz: 1 pF on iref, 2 pF on ib1 and ib2 in the LNA, and 1.5 pF on ibif. The ibif capacitor
   sits in the bias block at its output pin, so the drawn core is unchanged. The least margin is
   now 65.2 degrees (IF reference, fast corner, 125 C). The extraction costs that loop about 6
-  degrees (70.9 against 76.7 with the core's schematic, tt, 27 C).
+  degrees (70.9 in CI against 76.7 in an earlier single bias_loop run with the core's schematic,
+  tt, 27 C).
 - **Loop gain negative at low frequency.** ngspice's VBIC puts the electrothermal coupling into .ac
   with the wrong sign. For one npn13G2 unit at 0.1 mA and Vce 0.77 V, the output conductance is
   +4.6 uS from two operating points and from a transient step, but -3.5 uS in .ac below 1 MHz
