@@ -115,7 +115,9 @@ macro's run, the compression sweep and the noise cascade ahead of the trim, so t
 together at the start of the receiver's runs, and eight runs stood side by side until the last
 enable_edges and startup runs ended 1082 s in. The sum of the runs below, 150 CPU-minutes, agrees
 with make test's user time. The unit tests and the wide-line spacing check take about a second
-each.
+each. A second clean-clone run at f0ca003, whose changes from 1c2c0f4 are in the docs alone, gave
+every figure the same, both SIGNOFF PASS, in 1623 s and 202 CPU-minutes on the same machine, the
+spread between runs of the same work that the shares above are meant to look past.
 
 | Bench | CPU a run | Runs in CI | CPU in CI | Share | What a run covers |
 |---|---|---|---|---|---|
